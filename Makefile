@@ -1,5 +1,6 @@
-PYTHON ?= python3
 BUILD := build
+export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
+PYTHON ?= python3
 
 .PHONY: all tables loop rtl test signoff check clean
 
@@ -7,7 +8,7 @@ all: tables rtl
 
 tables: $(BUILD)/sizing/tables.done
 
-$(BUILD)/sizing/tables.done: sizing/gmid.py
+$(BUILD)/sizing/tables.done: sizing/gmid.py signoff/bidlo.limits.toml
 	$(PYTHON) sizing/gmid.py --out $(BUILD)/sizing
 	touch $@
 
@@ -18,7 +19,7 @@ rtl: $(BUILD)/rtl/ldo_test_logic.vvp
 
 $(BUILD)/rtl/ldo_test_logic.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s ldo_test_logic -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests

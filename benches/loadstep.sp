@@ -1,0 +1,29 @@
+bidlo loadstep: 10 uA to 4 mA and back with 1 us edges
+.include ip/ldo.spice
+
+* supply, reference and bias
+vvin vin 0 dc {vdd}
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* tester pins held low, tester load on tst_out
+vtester tester_low 0 dc 0
+rrst tst_rst_n tester_low 1k
+rclk tst_clk tester_low 1k
+rdin tst_din tester_low 1k
+rload tst_load tester_low 1k
+ctester tst_out 0 10p
+
+iload vout 0 pwl 0 10u 20u 10u 21u 4m 41u 4m 42u 10u 62u 10u
+xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+
+.control
+set num_threads=1
+tran 5n 62u 0 20n
+let iload = i(iload)
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.dat v(vin) v(vout) iload v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+.endc
+.end

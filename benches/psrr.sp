@@ -1,0 +1,31 @@
+bidlo psrr: supply to output transfer at {iload}
+.include ip/ldo.spice
+
+* supply with the ac stimulus, reference and bias
+vvin vin 0 dc {vdd} ac 1
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* test enables low as the logic holds them in normal use, tester load on tst_out
+vlow enable_low 0 dc 0
+rsink10u sink_10u enable_low 1k
+rsink1m sink_1m enable_low 1k
+rsink4m sink_4m enable_low 1k
+robserve obs_en enable_low 1k
+ctester tst_out 0 10p
+
+iload vout 0 dc {iload}
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb ldo_analog
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata op.dat v(vin) v(vout) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+ac dec 20 100 100meg
+let gain = mag(v(vout))/mag(v(vin))
+wrdata psrr.dat gain
+.endc
+.end

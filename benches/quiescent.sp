@@ -1,0 +1,28 @@
+bidlo quiescent: supply current at no load, test logic in reset
+.include ip/ldo.spice
+
+* supply, reference and bias
+vvin vin 0 dc {vdd}
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* tester pins held low, tester load on tst_out
+vtester tester_low 0 dc 0
+rrst tst_rst_n tester_low 1k
+rclk tst_clk tester_low 1k
+rdin tst_din tester_low 1k
+rload tst_load tester_low 1k
+ctester tst_out 0 10p
+
+xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+
+.control
+set num_threads=1
+tran 100n 100u 0 500n
+let isupply = -i(vvin)
+set wr_singlescale
+set wr_vecnames
+wrdata quiescent.dat v(vin) isupply v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+.endc
+.end
