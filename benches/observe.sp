@@ -1,0 +1,31 @@
+bidlo observe: output seen through the closed observe switch into the tester load
+.include ip/ldo.spice
+
+* supply, reference and bias
+vvin vin 0 dc {vdd}
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* sink enables held low, observe enable raised at 2 us
+vlow enable_low 0 dc 0
+rsink10u sink_10u enable_low 1k
+rsink1m sink_1m enable_low 1k
+rsink4m sink_4m enable_low 1k
+vobserve observe_drive 0 pwl 0 0 2u 0 2.005u {vdd}
+robserve observe_drive obs_en 200
+
+* tester load
+ctester tst_out 0 10p
+
+iload vout 0 dc 10u
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb ldo_analog
+
+.control
+set num_threads=1
+tran 10n 12u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata observe.dat v(vin) v(vout) v(tst_out) v(obs_en) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+.endc
+.end
