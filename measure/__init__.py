@@ -1,0 +1,2 @@
+from .benches import BENCHES, run
+from .data import MeasureError

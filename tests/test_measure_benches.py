@@ -1,0 +1,333 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_wrdata
+from measure import benches
+from measure.data import MeasureError
+from test_measure_loop import FREQUENCY, probe_readings, two_pole, two_pole_answer
+
+
+def figures(bench, folder):
+    return dict(benches.run(bench, folder))
+
+
+# regulation
+
+def write_regulation(folder, vout, top=4e-3):
+    load = np.linspace(0, top, len(vout))
+    vout = np.array(vout)
+    write_wrdata(folder / "regulation.dat", {
+        "i-sweep": load, "v(vin)": np.full(len(vout), 1.8), "v(vout)": vout, "v(xdut.fb)": vout / 2,
+    })
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_regulation_extremes(tmp_path, order):
+    write_regulation(tmp_path, [1.201, 1.199, 1.19, 1.21, 1.195][::order])
+    result = figures("regulation", tmp_path)
+    assert result["vout_min_v"] == pytest.approx(1.19)
+    assert result["vout_max_v"] == pytest.approx(1.21)
+
+
+def test_regulation_short_sweep_fails(tmp_path):
+    write_regulation(tmp_path, [1.2, 1.2, 1.2], top=1e-3)
+    with pytest.raises(MeasureError, match="0 to 4 mA"):
+        figures("regulation", tmp_path)
+
+
+def test_regulation_false_operating_point_fails(tmp_path):
+    write_regulation(tmp_path, [1.2, 0.9, 1.2])
+    with pytest.raises(MeasureError, match="1.0 to 1.4"):
+        figures("regulation", tmp_path)
+
+
+# quiescent
+
+def test_quiescent_mean_is_weighted_by_time(tmp_path):
+    # 10 uA up to 95 us in two samples, then 6 uA in a thousand
+    time = np.concatenate(([0, 90e-6, 95e-6], np.linspace(95e-6 + 1e-12, 100e-6, 1000)))
+    current = np.where(time <= 95e-6, 10e-6, 6e-6)
+    write_wrdata(tmp_path / "quiescent.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "isupply": current,
+        "v(vout)": np.full(time.size, 1.2),
+    })
+    assert figures("quiescent", tmp_path)["iq_ua"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_quiescent_missing_column_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 11)
+    write_wrdata(tmp_path / "quiescent.dat", {
+        "time": time, "v(vin)": np.full(11, 1.8), "v(vout)": np.full(11, 1.2),
+    })
+    with pytest.raises(MeasureError, match="isupply"):
+        figures("quiescent", tmp_path)
+
+
+# stability
+
+def write_stability(folder, forward_gain, output_impedance, input_admittance):
+    readings = probe_readings(forward_gain, output_impedance, input_admittance)
+    columns = {"frequency": FREQUENCY}
+    for name, value in zip(["return_v", "forward_v", "return_i", "forward_i"], readings):
+        columns[name + "_re"] = value.real
+        columns[name + "_im"] = value.imag
+    write_wrdata(folder / "stability.dat", columns)
+
+
+def test_stability_of_a_loaded_two_pole_loop(tmp_path, cases):
+    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
+    write_stability(tmp_path, two_pole(1000, 1e3, 1e6), 100e3, np.full(FREQUENCY.shape, 1 / 100e3))
+    result = figures("stability", tmp_path)
+    expected_margin, expected_crossover = two_pole_answer(500, 1e3, 1e6)
+    assert result["pm_deg"] == pytest.approx(expected_margin, abs=0.2)
+    assert result["crossover_hz"] == pytest.approx(expected_crossover, rel=5e-3)
+
+
+def test_stability_needs_a_good_operating_point(tmp_path):
+    write_stability(tmp_path, two_pole(1000, 1e3, 1e6), 100e3, np.full(FREQUENCY.shape, 1 / 100e3))
+    with pytest.raises(MeasureError, match="op.dat: missing"):
+        figures("stability", tmp_path)
+    write_wrdata(tmp_path / "op.dat", {"vin": [1.8], "v(vin)": [1.8], "v(vout)": [300.0]})
+    with pytest.raises(MeasureError, match="v\\(vout\\)"):
+        figures("stability", tmp_path)
+
+
+def test_stability_missing_column_fails(tmp_path, cases):
+    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
+    write_wrdata(tmp_path / "stability.dat", {"frequency": FREQUENCY, "return_v_re": FREQUENCY})
+    with pytest.raises(MeasureError, match="no column"):
+        figures("stability", tmp_path)
+
+
+# loadstep
+
+def write_loadstep(folder, sign=1):
+    time = np.round(np.linspace(0, 62e-6, 62001), 15)
+    load = np.interp(time, [0, 20e-6, 21e-6, 41e-6, 42e-6, 62e-6], [10e-6, 10e-6, 4e-3, 4e-3, 10e-6, 10e-6])
+    # the output starts to move 40 ns after each edge start at 20.01 and 41.01 us
+    rise, fall = 20.05e-6, 41.05e-6
+    tau = 0.5e-6
+    vout = np.full(time.size, 1.2)
+    loaded = (time >= rise) & (time < fall)
+    vout[loaded] = 1.19 - 0.09 * np.exp(-(time[loaded] - rise) / tau)
+    released = time >= fall
+    vout[released] = 1.2 + 0.05 * np.exp(-(time[released] - fall) / tau)
+    write_wrdata(folder / "loadstep.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout, "iload": sign * load,
+        "v(xdut.fb)": vout / 2,
+    })
+
+
+def test_loadstep_figures(tmp_path):
+    write_loadstep(tmp_path)
+    result = figures("loadstep", tmp_path)
+    assert result["undershoot_mv"] == pytest.approx(100, abs=0.5)
+    assert result["overshoot_mv"] == pytest.approx(50, abs=0.5)
+    assert result["settle_us"] == pytest.approx(0.04 + 0.5 * np.log(30), abs=0.01)
+
+
+def test_loadstep_with_the_load_sign_swapped_fails(tmp_path):
+    write_loadstep(tmp_path, sign=-1)
+    with pytest.raises(MeasureError, match="rising"):
+        figures("loadstep", tmp_path)
+
+
+# psrr
+
+def write_psrr(folder, top=1e8):
+    frequency = np.logspace(2, np.log10(top), int(20 * (np.log10(top) - 2)) + 1)
+    gain = 1e-3 * np.sqrt(1 + (frequency / 1e3) ** 2)
+    write_wrdata(folder / "psrr.dat", {"frequency": frequency, "gain": gain})
+
+
+def test_psrr_points(tmp_path, cases):
+    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
+    write_psrr(tmp_path)
+    result = figures("psrr", tmp_path)
+    assert result["psrr_1k_db"] == pytest.approx(60 - 10 * np.log10(2), abs=0.01)
+    assert result["psrr_100k_db"] == pytest.approx(20.0, abs=0.01)
+    assert result["psrr_1meg_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_psrr_short_sweep_fails(tmp_path, cases):
+    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
+    write_psrr(tmp_path, top=1e5)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        figures("psrr", tmp_path)
+
+
+def test_psrr_without_operating_point_fails(tmp_path):
+    write_psrr(tmp_path)
+    with pytest.raises(MeasureError, match="op.dat"):
+        figures("psrr", tmp_path)
+
+
+# startup
+
+def test_startup_figures(tmp_path):
+    time = np.linspace(0, 40e-6, 40001)
+    vin = np.clip(time / 10e-6, 0, 1) * 1.8
+    micro = time * 1e6
+    vout = 1.2 * (1 - np.exp(-micro / 2)) + 0.05 * np.exp(-((micro - 15) ** 2) / (2 * 0.5**2))
+    vout = np.minimum(vout, vin)
+    write_wrdata(tmp_path / "startup.dat", {
+        "time": time, "v(vin)": vin, "v(vout)": vout, "v(xdut.fb)": vout / 2,
+    })
+    result = figures("startup", tmp_path)
+    assert result["peak_v"] == pytest.approx(1.2 * (1 - np.exp(-7.5)) + 0.05, abs=1e-4)
+    assert result["settle_us"] == pytest.approx(15 + np.sqrt(0.5 * np.log(0.05 / 0.012)), abs=0.02)
+
+
+# testsink
+
+def write_testsink(folder, facts="enable v(sink_4m)\n", direction=1):
+    time = np.linspace(0, 20e-6, 20001)
+    enable = np.interp(time, [0, 2e-6, 2.01e-6, 15e-6, 15.01e-6, 20e-6], [0, 0, 1.8, 1.8, 0, 0])
+    start = 2.005e-6
+    current = np.where(time > start, 4e-3 * (1 - np.exp(-(time - start) / 0.3e-6)), 0.0)
+    if direction < 0:
+        current = 4e-3 - current
+    write_wrdata(folder / "testsink.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "isink": current,
+        "v(sink_4m)": enable, "v(vout)": np.full(time.size, 1.2),
+    })
+    (folder / "testsink.txt").write_text(facts)
+
+
+def test_testsink_figures(tmp_path):
+    write_testsink(tmp_path)
+    result = figures("testsink", tmp_path)
+    assert result["i4m_ma"] == pytest.approx(4.0, abs=0.01)
+    assert result["edge_us"] == pytest.approx(0.3 * np.log(9), abs=0.005)
+
+
+def test_testsink_falling_current_fails(tmp_path):
+    write_testsink(tmp_path, direction=-1)
+    with pytest.raises(MeasureError, match="does not rise"):
+        figures("testsink", tmp_path)
+
+
+@pytest.mark.parametrize("facts", ["", "enable sink_4m\n", "enable v(sink_4m)\nwindow 1 2 x\n", "enable v(sink_1m)\n"])
+def test_testsink_bad_facts_fail(tmp_path, facts):
+    write_testsink(tmp_path, facts=facts)
+    with pytest.raises(MeasureError):
+        figures("testsink", tmp_path)
+
+
+# observe
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_observe_error(tmp_path, offset):
+    time = np.linspace(0, 5e-6, 5001)
+    vout = np.full(time.size, 1.2)
+    tester = np.where(time < 4e-6, 1.19, 1.2 + offset)
+    write_wrdata(tmp_path / "observe.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout, "v(tst_out)": tester,
+    })
+    assert figures("observe", tmp_path)["error_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_observe_error_is_a_mean_of_magnitudes(tmp_path):
+    time = np.linspace(0, 5e-6, 5001)
+    vout = np.full(time.size, 1.2)
+    tester = 1.2 + 2e-3 * np.sign(np.sin(2 * np.pi * time / 0.1e-6) + 1e-9)
+    write_wrdata(tmp_path / "observe.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout, "v(tst_out)": tester,
+    })
+    assert figures("observe", tmp_path)["error_mv"] == pytest.approx(2.0, rel=0.05)
+
+
+# system
+
+def write_system(folder, observe_closed=True, step=4e-3, facts=None):
+    time = np.linspace(0, 100e-6, 10001)
+    vout = np.full(time.size, 1.2)
+    vout[(time >= 10e-6) & (time <= 20e-6)] = 1.205
+    vout[(time >= 40e-6) & (time <= 50e-6)] = 1.188
+    tester = np.full(time.size, 0.9)
+    switch = np.zeros(time.size)
+    if observe_closed:
+        closed = (time >= 35e-6) & (time <= 55e-6)
+        switch[closed] = 1.8
+        tester[closed] = 1.18
+    supply = np.where((time >= 35e-6) & (time <= 55e-6), 10e-6 + step, 10e-6)
+    write_wrdata(folder / "system.dat", {
+        "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout, "v(tst_out)": tester,
+        "v(obs_en)": switch, "isupply": supply,
+    })
+    if facts is None:
+        facts = "window 40e-6 50e-6 load4m\nwindow 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n"
+    (folder / "system.txt").write_text(facts)
+
+
+def test_system_error_counts_the_closed_test_pin(tmp_path):
+    write_system(tmp_path)
+    assert figures("system", tmp_path)["vout_error_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_system_error_skips_the_open_test_pin(tmp_path):
+    write_system(tmp_path, observe_closed=False)
+    assert figures("system", tmp_path)["vout_error_mv"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_system_error_windows_in_either_order(tmp_path):
+    facts = "observe v(obs_en)\nstep 30e-6 60e-6\nwindow 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\n"
+    write_system(tmp_path, facts=facts)
+    assert figures("system", tmp_path)["vout_error_mv"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_system_without_the_load_step_fails(tmp_path):
+    write_system(tmp_path, step=2e-3)
+    with pytest.raises(MeasureError, match="under 3 mA"):
+        figures("system", tmp_path)
+
+
+@pytest.mark.parametrize("facts", [
+    "window 10e-6 20e-6 idle\nstep 30e-6 60e-6\n",
+    "window 10e-6 20e-6 idle\nobserve v(obs_en)\n",
+    "step 30e-6 60e-6\nobserve v(obs_en)\n",
+    "window 20e-6 10e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
+    "window 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\nsettle 1\n",
+    "window 10e-6 later idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
+])
+def test_system_bad_facts_fail(tmp_path, facts):
+    write_system(tmp_path, facts=facts)
+    with pytest.raises(MeasureError):
+        figures("system", tmp_path)
+
+
+# command line
+
+def post(bench, folder):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "measure", bench], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_prints_figures(tmp_path):
+    write_regulation(tmp_path, [1.2, 1.19, 1.21])
+    result = post("regulation", tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == ["vout_min_v = 1.19", "vout_max_v = 1.21"]
+
+
+def test_command_failure_prints_no_figure(tmp_path):
+    write_regulation(tmp_path, [1.2, 1.5, 1.21])
+    result = post("regulation", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "v(vout)" in result.stderr
+
+
+def test_command_without_a_run_folder_fails(tmp_path):
+    assert post("regulation", None).returncode != 0
+    assert post("regulation", tmp_path).returncode != 0
+    assert post("nobench", tmp_path).returncode != 0
