@@ -17,6 +17,9 @@ ctester tst_out 0 10p
 
 iload vout 0 dc 0
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder (fb near 1.7 kV)
+.option gminsteps=0
 
 .control
 set num_threads=1

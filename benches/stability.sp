@@ -22,6 +22,8 @@ xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in 
 * The ladder's res_xhigh_po can settle on a false operating point (fb near -1.5 kV at
 * 10 uA with observe closed), so the regulated levels are given as a starting guess.
 .nodeset v(vout)=1.2 v(fb_tap)=0.6 v(fb_in)=0.6 v(probe)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.option gminsteps=0
 
 * probe: series source towards the amplifier's input, shunt source into the node between
 vreturn probe fb_tap dc 0

@@ -3,7 +3,7 @@ bidlo startup: supply ramp from 0 to {vdd} in 10 us
 
 * supply ramp, reference present from t = 0, bias current ramping with the supply
 vvin vin 0 pwl 0 0 10u {vdd}
-vref_drive vref_source 0 dc {vref}
+vref_drive vref_source 0 pwl 0 0 10n {vref}
 rref vref_source vref 10k
 iibias vin ibias pwl 0 0 10u 1u
 

@@ -1,7 +1,7 @@
 .subckt ldo_analog vin vss vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in
 xsoft vref vref_int vss ldo_soft_start
-xbias vin vss ibias irep vtail vbp vbcp vbcn vbn isink ldo_bias
-xcore vin vss vout fb_in vref_int irep vtail vbp vbcp vbcn vbn ldo_core
+xbias vin vss ibias irep vtail vbp vbcp vbcn isink ldo_bias
+xcore vin vss vout fb_in vref_int irep vtail vbp vbcp vbcn ldo_core
 xladder vout fb_tap vss ldo_ladder
 xcap vout vss ldo_output_cap
 xsink vin vss vout isink sink_10u sink_1m sink_4m ldo_test_sink

@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn vbn isink
+.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn isink
 
 * bench current
 * unit nfet 2/6 for all fixed mirrors; four units take the 1 uA

@@ -1,7 +1,4 @@
-.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn vbn
-
-* vbn is not used here: the sinks mirror the fold branch, so the sum diode's
-* voltage only feeds the bias mirrors inside ldo_bias.
+.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn
 
 * input pair, fb on the mirror side
 * 100 um2 each for 1.5 mV offset sigma of the pair, L 0.5 for gm/ID near 19 at 7 uA
