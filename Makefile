@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl test signoff check clean
+.PHONY: all tables loop rtl test signoff check clean review
 
 all: tables rtl
 
@@ -32,3 +32,22 @@ check: test
 
 clean:
 	rm -rf $(BUILD)
+
+# design review runs, once, outside the sign-off
+REVIEW := signoff sim review/bidlo_review.toml -j 4
+
+review: all
+	mkdir -p $(BUILD)/review
+	sed '/^xcc2 /d' ip/ldo_core.spice > $(BUILD)/review/ldo_core_without_cc2.spice
+	printf '.subckt ldo_soft_start vref vref_int vss\nrshort vref vref_int sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends ldo_soft_start\n' \
+		> $(BUILD)/review/ldo_soft_start_shorted.spice
+	$(REVIEW) ladder_ac --corner tt,ss_cold,ff_hot --out $(BUILD)/review/ladder
+	$(PYTHON) sizing/loop.py | tail -3
+	$(REVIEW) stability --corner tt --at iload=4e-3 --at observe=0 --out $(BUILD)/review/with_cc2
+	$(REVIEW) stability --corner tt --at iload=4e-3 --at observe=0 --out $(BUILD)/review/without_cc2 \
+		-D core=$(BUILD)/review/ldo_core_without_cc2.spice
+	$(REVIEW) startup --corner tt,ss_cold,ff_hot --out $(BUILD)/review/soft_start
+	# the operating check refuses this run (the fold node rises 8 mV past the rail at vin = 0),
+	# so its failure is shown and ignored; the data files stay in its run folders
+	-$(REVIEW) startup --corner tt,ss_cold,ff_hot --out $(BUILD)/review/soft_start_shorted \
+		-D soft_start=$(BUILD)/review/ldo_soft_start_shorted.spice

@@ -21,7 +21,7 @@ xrb6 b5 b6 vss sky130_fd_pr__res_xhigh_po w=3.2 l=60.5
 xrb7 b6 b7 vss sky130_fd_pr__res_xhigh_po w=3.2 l=60.5
 xrb8 b7 vss vss sky130_fd_pr__res_xhigh_po w=3.2 l=60.5
 
-* feed-forward, 0.4 pF: R_top Cff = R_bottom (C_poly + C_input), with the pair's 0.21 pF on fb
-* flat within 0.45 dB and 4.5 degrees to 10 MHz at tt, ss_cold and ff_hot
-xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* feed-forward, 0.29 pF: R_top Cff = R_bottom (C_poly + C_input) with the pair's input in place
+* (the tail follows fb, so the pair loads fb with less than its cgs); 0.4 pF overshot by 1.6 dB at 10 MHz
+xcff vout fb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends ldo_ladder

@@ -209,6 +209,29 @@ def system(folder):
     return [("vout_error_mv", worst * 1e3)]
 
 
+def divider_error(frequency, ratio, nominal, top):
+    """Largest gain error in dB and phase error in degrees of a divider up to frequency top."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[-1] < top:
+        raise MeasureError(f"divider sweep must rise and reach {top:.3g} Hz")
+    if np.any(ratio == 0):
+        raise MeasureError("divider ratio is zero at some frequency")
+    inside = frequency <= top
+    gain = 20 * np.log10(np.abs(ratio[inside]) / nominal)
+    phase = np.degrees(np.angle(ratio[inside]))
+    return float(np.abs(gain).max()), float(np.abs(phase).max())
+
+
+def ladder_ac(folder):
+    checked_trace(folder, "op.dat", settled=True)
+    trace = read_wrdata(folder / "ladder_ac.dat")
+    frequency = scale(trace, "frequency", "ladder_ac.dat", strict=True)
+    ratio = column(trace, "ratio_re", "ladder_ac.dat") + 1j * column(trace, "ratio_im", "ladder_ac.dat")
+    gain, phase = divider_error(frequency, ratio, 0.5, 10e6)
+    return [("divider_gain_error_db", gain), ("divider_phase_error_deg", phase)]
+
+
 BENCHES = {
     "regulation": regulation,
     "quiescent": quiescent,
@@ -219,6 +242,7 @@ BENCHES = {
     "testsink": testsink,
     "observe": observe,
     "system": system,
+    "ladder_ac": ladder_ac,
 }
 
 

@@ -26,7 +26,7 @@ NCASCODE_W, NCASCODE_L = 10.0, 1.5
 PCASCODE_W, PCASCODE_L = 10.0, 1.25
 SOURCE_W, SOURCE_L = 40.0, 5.0
 CC_SIDE = 28.0
-CFF_SIDE = 14.0
+CFF_SIDE = 12.0
 UNIT_W, UNIT_L, UNITS_A_HALF = 3.2, 60.5, 8
 CLAMP_W, CLAMP_L = 0.35, 102.0
 
@@ -399,6 +399,12 @@ def main():
             shown = "  ".join(f"{hz(x.real) / 1e6:+.3g}{hz(x.imag) / 1e6:+.3g}j" if abs(x.imag) > 1e-6 * abs(x)
                               else f"{hz(x.real) / 1e6:+.3g}" for x in z)
             print(f"  {load * 1e3:5.2f} mA {'with' if with_cc2 else 'without'} Cc2: {shown}")
+
+    print()
+    print("crossover at tt, 4 mA, 100 pF (against the stability bench with and without Cc2)")
+    for with_cc2 in (True, False):
+        fc, pm = margins(circuit("tt", 4e-3, 100e-12, cc2=with_cc2))
+        print(f"  {'with' if with_cc2 else 'without'} Cc2: crossover_hz = {fc:.4g}, pm_deg = {pm:.1f}")
     return 0
 
 

@@ -331,3 +331,74 @@ def test_command_without_a_run_folder_fails(tmp_path):
     assert post("regulation", None).returncode != 0
     assert post("regulation", tmp_path).returncode != 0
     assert post("nobench", tmp_path).returncode != 0
+
+
+# ladder_ac
+
+DIVIDER_FREQUENCY = np.logspace(3, 8, 101)
+
+
+def lagging_divider(pole):
+    return 0.5 / (1 + 1j * DIVIDER_FREQUENCY / pole)
+
+
+def test_divider_flat_has_no_error():
+    gain, phase = benches.divider_error(DIVIDER_FREQUENCY, np.full(101, 0.5 + 0j), 0.5, 10e6)
+    assert gain == pytest.approx(0, abs=1e-9)
+    assert phase == pytest.approx(0, abs=1e-9)
+
+
+def test_divider_pole_at_ten_megahertz():
+    # one pole at 10 MHz: 3.01 dB low and 45 degrees late at 10 MHz
+    gain, phase = benches.divider_error(DIVIDER_FREQUENCY, lagging_divider(10e6), 0.5, 10e6)
+    assert gain == pytest.approx(3.0103, abs=1e-3)
+    assert phase == pytest.approx(45.0, abs=1e-6)
+
+
+def test_divider_error_ignores_what_lies_above_the_band():
+    gain, phase = benches.divider_error(DIVIDER_FREQUENCY, lagging_divider(100e6), 0.5, 10e6)
+    assert gain == pytest.approx(10 * np.log10(1.01), abs=1e-4)
+    assert phase == pytest.approx(np.degrees(np.arctan(0.1)), abs=1e-6)
+
+
+def test_divider_ratio_of_one_third_is_an_error():
+    gain, _ = benches.divider_error(DIVIDER_FREQUENCY, np.full(101, 1 / 3 + 0j), 0.5, 10e6)
+    assert gain == pytest.approx(20 * np.log10(1.5), abs=1e-9)
+
+
+def test_divider_inverted_is_a_half_turn_late():
+    _, phase = benches.divider_error(DIVIDER_FREQUENCY, np.full(101, -0.5 + 0j), 0.5, 10e6)
+    assert phase == pytest.approx(180.0)
+
+
+def test_divider_short_sweep_fails():
+    with pytest.raises(MeasureError, match="reach"):
+        benches.divider_error(DIVIDER_FREQUENCY[:50], lagging_divider(10e6)[:50], 0.5, 10e6)
+
+
+def write_ladder_ac(folder, ratio, vout=1.2):
+    write_wrdata(folder / "op.dat", {"vin": [1.8], "v(vin)": [1.8], "v(vout)": [vout], "v(fb)": [vout / 2]})
+    write_wrdata(folder / "ladder_ac.dat", {
+        "frequency": DIVIDER_FREQUENCY, "ratio_re": ratio.real, "ratio_im": ratio.imag,
+    })
+
+
+def test_ladder_ac_bench(tmp_path):
+    write_ladder_ac(tmp_path, lagging_divider(10e6))
+    result = figures("ladder_ac", tmp_path)
+    assert result["divider_gain_error_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert result["divider_phase_error_deg"] == pytest.approx(45.0, abs=1e-3)
+
+
+def test_ladder_ac_false_operating_point_fails(tmp_path):
+    write_ladder_ac(tmp_path, lagging_divider(10e6), vout=300.0)
+    with pytest.raises(MeasureError):
+        figures("ladder_ac", tmp_path)
+
+
+def test_ladder_ac_missing_column_fails(tmp_path):
+    write_ladder_ac(tmp_path, lagging_divider(10e6))
+    text = (tmp_path / "ladder_ac.dat").read_text().replace("ratio_im", "ratio_xx")
+    (tmp_path / "ladder_ac.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        figures("ladder_ac", tmp_path)

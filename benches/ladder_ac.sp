@@ -1,0 +1,39 @@
+bidlo ladder_ac: feedback divider loaded by the error amplifier's input pair
+.include ip/ldo.spice
+
+* the output is held by the bench, so the amplifier's own response never reaches the tap
+vvin vin 0 dc {vdd}
+vout_drive vout 0 dc 1.2 ac 1
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* test enables low, tester load on tst_out
+vlow enable_low 0 dc 0
+rsink10u sink_10u enable_low 1k
+rsink1m sink_1m enable_low 1k
+rsink4m sink_4m enable_low 1k
+robserve obs_en enable_low 1k
+ctester tst_out 0 10p
+
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb ldo_analog
+* the replica's ac current is shunted, so that only the divider and the pair's input load are seen
+cshunt xdut.irep 0 1
+.nodeset v(fb)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.option gminsteps=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(xdut.xcore.gate) v(xdut.xcore.tail) v(fb) @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] 
+wrdata op.dat v(vin) v(vout) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+ac dec 20 1k 100meg
+let ratio = v(fb)/v(vout)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+wrdata ladder_ac.dat ratio_re ratio_im
+.endc
+.end
