@@ -3,6 +3,69 @@ Design failures
 
 Each entry records a failure met while the circuit was designed, its cause and its fix.
 
+False operating point in the replica clamp
+------------------------------------------
+
+With a res_xhigh_po resistor as the replica clamp, the whole macro converged with irep at -435 V and vout unregulated.
+The clamp is a res_high_po resistor, whose kit model is linear.
+
+PMOS mirror load without headroom
+---------------------------------
+
+With a PMOS current-mirror load of pfet_01v8 (threshold near 1.1 V at ss_cold) the mirror node sat at 0.14 V, and vout rose 18 mV at 1.5 V and 4 mA.
+The amplifier now mirrors at its NMOS sinks, its PMOS sources are biased from vbp, and its PMOS cascodes are low-threshold devices.
+
+Series clamp on a weak-inversion reference
+------------------------------------------
+
+A series PMOS clamp in the replica path cut the replica current to 1.7 uA at 4 mA.
+It was replaced by the resistor clamp.
+
+Phase margin of 45 degrees at no load
+-------------------------------------
+
+The loop's complex pair at no load scales with the square root of the cascode gm times the pass gm, so scaling the tail and the cascodes together did not move it.
+The tail floor was lowered to 0.5 uA and the cascode branches carry a fixed extra 1 uA.
+
+Feed-forward capacitor too small, then too large
+------------------------------------------------
+
+A Cff of 0.2 pF left the divider lagging and cut the 4 mA crossover to 2.6 MHz.
+A Cff of 0.4 pF overshot the divider by 1.6 dB near 10 MHz at ss_cold, once it was measured with the amplifier's input in place, because the tail follows fb and the pair loads fb with less than its gate-source capacitance.
+Cff is 0.29 pF.
+
+Load-step settling of 7 us
+--------------------------
+
+The tail node moves with the adaptive tail current and couples through the pair's gate-source and gate-bulk capacitance into vref_int, which then decayed with the 1 pF soft-start capacitor's own time constant.
+The soft start became 229 kOhm and 9.8 pF, with the same time constant.
+
+PSRR at 100 kHz of 13 dB
+------------------------
+
+With the input pair's well at vin, the well capacitance coupled vin into vref_int.
+The pair's bulk is on the tail.
+
+Late start-up and fb below ground
+---------------------------------
+
+About 5 pF of source gates held vbp at vin during the supply ramp, so the amplifier woke only at 10 us, the tail collapsed and pulled fb to -0.136 V.
+The fixed current into the vbp diode was doubled.
+
+Kit binning with several fingers
+--------------------------------
+
+A kit device with nf above 1 picks its model bin by the total width but is evaluated at W/nf.
+A device of w = 4 um and nf = 2 at L of 3.5 to 4 um gave a fatal negative vsat.
+Fingers are used only where W/nf is at least 7 um.
+
+False operating points of the ladder in DC and AC benches
+---------------------------------------------------------
+
+Dynamic gmin stepping settled 2 of 60 mismatch runs of the regulation bench with fb at 1.7 kV and vout at -0.76 V, a false solution of the res_xhigh_po model.
+The operating check of the post refused them.
+The DC and AC benches now turn gmin stepping off, so that ngspice uses source stepping, which found the regulated point in every run.
+
 Test sink reference starved at ss_cold
 --------------------------------------
 
