@@ -21,7 +21,7 @@ $(BUILD)/rtl/ldo_test_logic.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s ldo_test_logic -o $@ $^
 
-test: all
+test: all loop
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
