@@ -17,6 +17,9 @@ ctester tst_out 0 10p
 
 iload vout 0 pwl 0 10u 20u 10u 21u 4m 41u 4m 42u 10u 62u 10u
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.option gminsteps=0
 
 .control
 set num_threads=1

@@ -16,6 +16,9 @@ rload tst_load tester_low 1k
 ctester tst_out 0 10p
 
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.option gminsteps=0
 
 .control
 set num_threads=1

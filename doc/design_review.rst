@@ -40,7 +40,7 @@ Figures are from the schematic netlists.
      - A check on every node trips on vref and the ibias diode while vin is below 0.5 V, tst_out counts while the switch is open, and DC and AC benches take false operating points of res_xhigh_po unchecked.
      - major
      - measure/check.py checks only the macro's own nets (between -0.1 V and vin + 0.1 V) and, in DC and AC benches, vout between 1.0 and 1.4 V. The system error counts tst_out only while the observe enable is high.
-     - tests/test_measure_check.py and tests/test_measure_benches.py, all passing: a start-up trace with vref ahead of vin passes, the same trace with vout 0.2 V above vin fails, an operating point with vout at 300 V fails, and a system trace with the switch open does not count tst_out. The check refused two false operating points in development (fb at -1473 V and at 1.7 kV), now avoided by a nodeset and source stepping in the DC and AC benches.
+     - tests/test_measure_check.py and tests/test_measure_benches.py, all passing: a start-up trace with vref ahead of vin passes, the same trace with vout 0.2 V above vin fails, an operating point with vout at 300 V fails, and a system trace with the switch open does not count tst_out. The check refused two false operating points in development (fb at -1473 V and at 1.7 kV), now avoided by a nodeset and source stepping in every bench that starts from the regulated point.
    * - R6
      - An input offset sigma of 2.5 mV gives 15 mV at the output at 3 sigma, and with the worst of 30 seeds near 3.3 sigma the error budget reached 26.8 of 30 mV.
      - minor

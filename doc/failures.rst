@@ -59,12 +59,12 @@ A kit device with nf above 1 picks its model bin by the total width but is evalu
 A device of w = 4 um and nf = 2 at L of 3.5 to 4 um gave a fatal negative vsat.
 Fingers are used only where W/nf is at least 7 um.
 
-False operating points of the ladder in DC and AC benches
----------------------------------------------------------
+False operating points of the ladder in the benches
+---------------------------------------------------
 
 Dynamic gmin stepping settled 2 of 60 mismatch runs of the regulation bench with fb at 1.7 kV and vout at -0.76 V, a false solution of the res_xhigh_po model.
 The operating check of the post refused them.
-The DC and AC benches now turn gmin stepping off, so that ngspice uses source stepping, which found the regulated point in every run.
+Every bench whose first operating point is the regulated one now turns gmin stepping off, so that ngspice uses source stepping, which found the regulated point in every run.
 
 Test sink reference starved at ss_cold
 --------------------------------------
