@@ -47,7 +47,7 @@ review: all
 	$(REVIEW) stability --corner tt --at iload=4e-3 --at observe=0 --out $(BUILD)/review/without_cc2 \
 		-D core=$(BUILD)/review/ldo_core_without_cc2.spice
 	$(REVIEW) startup --corner tt,ss_cold,ff_hot --out $(BUILD)/review/soft_start
-	# the operating check refuses this run (the fold node rises 8 mV past the rail at vin = 0),
+	# the operating check refuses this run (the fold node rises 8 mV past vin + 0.1 V at vin = 0),
 	# so its failure is shown and ignored; the data files stay in its run folders
 	-$(REVIEW) startup --corner tt,ss_cold,ff_hot --out $(BUILD)/review/soft_start_shorted \
 		-D soft_start=$(BUILD)/review/ldo_soft_start_shorted.spice

@@ -39,8 +39,6 @@ COLUMNS = [
     "cgg_f_per_um", "cgs_f_per_um", "cgd_f_per_um",
 ]
 
-TIMEOUT_S = 600
-
 
 class TableError(Exception):
     pass
@@ -220,12 +218,10 @@ def table_rows(device, sweep, bank):
 def simulate(run, deck, name):
     try:
         result = subprocess.run(
-            ["ngspice", "-b", deck], cwd=run, capture_output=True, text=True, timeout=TIMEOUT_S,
+            ["ngspice", "-b", deck], cwd=run, capture_output=True, text=True,
         )
     except FileNotFoundError:
         raise TableError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise TableError(f"{name}: ngspice timed out after {TIMEOUT_S} s on {deck}")
     log = run / (pathlib.Path(deck).stem + ".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():

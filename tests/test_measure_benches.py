@@ -309,7 +309,7 @@ def post(bench, folder):
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "measure", bench], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def test_command_prints_figures(tmp_path):

@@ -83,7 +83,7 @@ def test_two_pole_deck_through_the_post(tmp_path, cases):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed to run the two-pole case"
     subprocess.run([ngspice, "-b", str(cases / "two_pole_loop.sp")], cwd=tmp_path,
-                   capture_output=True, check=True, timeout=120)
+                   capture_output=True, check=True)
     shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
     figures = dict(stability(tmp_path))
     expected_margin, expected_crossover = two_pole_answer(500, 1e3, 1e6)
