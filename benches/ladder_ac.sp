@@ -16,7 +16,7 @@ rsink4m sink_4m enable_low 1k
 robserve obs_en enable_low 1k
 ctester tst_out 0 10p
 
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
 * the replica's ac current is shunted, so that only the divider and the pair's input load are seen
 cshunt xdut.irep 0 1
 .nodeset v(fb)=0.6

@@ -16,7 +16,7 @@ robserve obs_en enable_low 1k
 ctester tst_out 0 10p
 
 iload vout 0 dc {iload}
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
 .nodeset v(vout)=1.2 v(fb)=0.6
 * source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
 .option gminsteps=0

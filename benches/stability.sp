@@ -17,7 +17,7 @@ robserve obs_en observe_drive 1k
 ctester tst_out 0 10p
 
 iload vout 0 dc {iload}
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in gate gate ldo_analog
 
 * The ladder's res_xhigh_po can settle on a false operating point (fb near -1.5 kV at
 * 10 uA with observe closed), so the regulated levels are given as a starting guess.

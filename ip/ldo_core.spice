@@ -1,4 +1,4 @@
-.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn
+.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn drive gate
 
 * input pair, fb on the mirror side
 * 100 um2 each for 1.5 mV offset sigma of the pair, L 0.5 for gm/ID near 19 at 7 uA
@@ -27,11 +27,11 @@ xm2b4 cc1 mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd
 * nmos cascodes, lvt so that vbcn from a regular diode leaves the sinks 0.17 to 0.24 V
 * W/L 6.7 for gm near 28 uS idle, which sets the complex pair at no load
 xm3a mirror vbcn fold vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3b gate vbcn cc1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3b drive vbcn cc1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pmos cascodes, lvt: a regular pfet needs 1.3 V of vsg at ss_cold and does not fit under 1.5 V
 xm4a mirror vbcp upper vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm4b gate vbcp cc2 vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4b drive vbcp cc2 vin sky130_fd_pr__pfet_01v8_lvt w=10 l=1.25 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * pmos sources, two units of the vbp diode each
 * 200 um2 a side for 0.5 mV offset sigma; regular vt for its lower mismatch
