@@ -28,8 +28,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-print v(xdut.xcore.gate) v(xdut.xcore.tail) v(fb) @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] 
-wrdata op.dat v(vin) v(vout) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+print v(gate) v(xdut.xcore.tail) v(fb) @m.xdut.xcore.xm1a.msky130_fd_pr__pfet_01v8_lvt[id] 
+wrdata op.dat v(vin) v(vout) v(fb) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
 ac dec 20 1k 100meg
 let ratio = v(fb)/v(vout)
 let ratio_re = real(ratio)

@@ -23,11 +23,11 @@ xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
 
 .control
 set num_threads=1
-save v(vin) v(vout) @iload[current] v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+save v(vin) v(vout) @iload[current] v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 5n 62u 0 20n
 let iload = @iload[current]
 set wr_singlescale
 set wr_vecnames
-wrdata loadstep.dat v(vin) v(vout) iload v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+wrdata loadstep.dat v(vin) v(vout) iload v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 .endc
 .end

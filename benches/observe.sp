@@ -29,6 +29,6 @@ set num_threads=1
 tran 10n 12u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata observe.dat v(vin) v(vout) v(tst_out) v(obs_en) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+wrdata observe.dat v(vin) v(vout) v(tst_out) v(obs_en) v(fb) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
 .endc
 .end

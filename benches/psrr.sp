@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(vin) v(vout) v(fb) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+wrdata op.dat v(vin) v(vout) v(fb) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
 ac dec 20 100 100meg
 let gain = mag(v(vout))/mag(v(vin))
 wrdata psrr.dat gain

@@ -22,11 +22,11 @@ xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
 
 .control
 set num_threads=1
-save v(vin) vvin#branch v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+save v(vin) vvin#branch v(vout) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 100n 100u 0 500n
 let isupply = -i(vvin)
 set wr_singlescale
 set wr_vecnames
-wrdata quiescent.dat v(vin) isupply v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+wrdata quiescent.dat v(vin) isupply v(vout) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 .endc
 .end

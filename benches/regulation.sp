@@ -26,6 +26,6 @@ set num_threads=1
 dc iload 0 4m 50u
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.dat v(vin) v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+wrdata regulation.dat v(vin) v(vout) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 .endc
 .end

@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.dat v(vin) v(vout) v(fb_tap) v(fb_in) v(tst_out) v(xdut.xcore.gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+wrdata op.dat v(vin) v(vout) v(fb_tap) v(fb_in) v(tst_out) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
 
 * voltage injection
 ac dec 20 1 1g

@@ -20,10 +20,10 @@ xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+save v(vin) v(vout) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 10n 40u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat v(vin) v(vout) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+wrdata startup.dat v(vin) v(vout) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 .endc
 .end

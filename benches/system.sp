@@ -45,7 +45,7 @@ tran 10n 70u 0 20n
 let isupply = -i(vvin)
 set wr_singlescale
 set wr_vecnames
-wrdata system.dat v(vin) v(vout) v(tst_out) v(xdut.obs_en) isupply v(xdut.sink_10u) v(xdut.sink_4m) v(xdut.fb) v(xdut.xanalog.xcore.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
+wrdata system.dat v(vin) v(vout) v(tst_out) v(xdut.obs_en) isupply v(xdut.sink_10u) v(xdut.sink_4m) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 echo "observe v(xdut.obs_en)" > system.txt
 echo "window 22e-6 24e-6 reset" >> system.txt
 echo "window 33e-6 35e-6 sink10u" >> system.txt
