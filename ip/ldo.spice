@@ -1,6 +1,6 @@
 .subckt ldo_analog vin vss vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in drive gate
 xsoft vref vref_int vss ldo_soft_start
-xbias vin vss ibias irep vtail vbp vbcp vbcn isink ldo_bias
+xbias vin vss ibias irep vtail vbp vbcp vbcn isink vout ldo_bias
 xcore vin vss vout fb_in vref_int irep vtail vbp vbcp vbcn drive gate ldo_core
 xladder vout fb_tap vss ldo_ladder
 xcap vout vss ldo_output_cap

@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn isink
+.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn isink bleed
 
 * bench current
 * unit nfet 2/6 for all fixed mirrors; four units take the 1 uA
@@ -18,34 +18,64 @@ xp1b isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 p
 xp1c isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1d isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sum diode: a 0.25 uA floor plus the replica current
-xp2 vbn pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn2b vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* output bleed, 8 uA from vout
+* keeps the pass device near 10 uA at no load, so its gm holds the no-load output pole
+* above the crossover; four units of 8 nfet 2/6 widths
+xn9a bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn9b bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn9c bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn9d bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* replica clamp, 100 kohm: about (vin - 0.9 V) / 100 kohm, which bites at 4 mA only at ss_cold
+* replica current diode, four units
+* short devices so the node stays fast at the nA that the replica carries at no load
+* clamp, 100 kohm: about (vin - 0.9 V) / 100 kohm, which bites at 4 mA only at ss_cold
 * res_high_po because the xhigh_po model found a second operating point here with irep at -435 V
 xr1 irep vbn vss sky130_fd_pr__res_high_po w=0.35 l=102
+xn2a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2b vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2c vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn2d vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* tail bias, half the sum into the lvt diode; the tail is four units, so twice the sum
-xn3 vtail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp4 vtail vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica low-pass, 100 kohm and 2 pF
+* The amplifier's sources answer the replica at once and its sinks only through the mirror,
+* so above the mirror pole the replica path stiffens the pass gate. A fixed 0.8 MHz corner
+* keeps it out of the loop's crossover from 100 uA to 1 mA without slowing start-up.
+xr2 vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=102
+xcf vbnf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* pmos source bias, half the sum plus a fixed 0.5 uA
-* the fixed part keeps 1.25 uA in each cascode at no load for the loop's complex pair,
-* and pulls vbp off vin early in a supply ramp, where 5 pF of source gates hold it up
-xn6 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn7a vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn7b vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp8 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* tail bias: 6 irep plus a 0.08 uA floor into the diode, tail four units of it
+* the floor is three bench units in series; it sets the no-load crossover and the start-up slew
+xn3a vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3b vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3c vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3d vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3e vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn3f vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn7a vtail ibias nt1 vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn7b nt1 ibias nt2 vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn7c nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4 vtail vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* nmos cascode bias, a quarter of the source current
-* regular-vt diode against lvt cascodes; W 1.5 sets the sinks' vds to 0.17 V idle, 0.24 V at 4 mA
-xp5 vbcn vbp vin vin sky130_fd_pr__pfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn4 vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* pmos source bias: 7 irep plus 0.25 uA into the diode, each source four units of it
+* the cascodes then carry 1 uA plus 7 irep, 48 uA at 4 mA, which damps the inner loop
+xn6a vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6b vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6c vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6d vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6e vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6f vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn6g vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn8 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp8 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* nmos cascode bias, a quarter of the cascode current
+* regular-vt diode against lvt cascodes; W/L 1.5 sets the sinks' vds to 0.15 V idle, 0.22 V at 4 mA
+xp5 vbcn vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn4 vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * pmos cascode bias, the same quarter
-* long lvt diode for 0.15 V across the sources at tt, 0.17 V at ff_hot where the gate sits 0.29 V below vin
-xn5 vbcp vbcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xp6 vbcp vbcp vin vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=6 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* lvt diode at W/L 4: 0.15 V across the sources idle, where ff_hot leaves the gate 0.3 V below vin,
+* and 0.4 V at 4 mA, where the gate is low
+xn5 vbcp vbcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xp6 vbcp vbcp vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends ldo_bias
