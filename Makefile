@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl test signoff check clean review
+.PHONY: all tables loop rtl test signoff check clean review smallstep sinkstep
 
 all: tables rtl
 
@@ -51,3 +51,16 @@ review: all
 	# so its failure is shown and ignored; the data files stay in its run folders
 	-$(REVIEW) startup --corner tt,ss_cold,ff_hot --out $(BUILD)/review/soft_start_shorted \
 		-D soft_start=$(BUILD)/review/ldo_soft_start_shorted.spice
+
+# ring of the fast loop after a 5% load step, once, outside the sign-off
+SMALLSTEP := $(BUILD)/review/smallstep
+
+smallstep: all
+	signoff sim review/bidlo_review.toml smallstep --corner tt --at iload=1e-4,1e-3,4e-3 -j 2 --out $(SMALLSTEP)
+	$(PYTHON) -m measure.plots $(SMALLSTEP)/spec/smallstep/tt_iload_0.004 doc/ring_4ma.png
+
+# the load step with the test sink as the load, against the bench's own source, once, outside the sign-off
+SINKSTEP := $(BUILD)/review/sinkstep
+
+sinkstep: all
+	signoff sim review/bidlo_review.toml loadstep_sink --corner tt,ss_cold,ff_hot --at sink=0,1 -j 2 --out $(SINKSTEP)

@@ -5,6 +5,7 @@ import numpy as np
 from .check import operating_check
 from .data import MeasureError, column, read_facts, read_wrdata, scale
 from .loop import margins, tian_loop_gain
+from .ring import ring
 from .signals import (
     at_log_frequency, crossings, first_crossing, highest, lowest, settling_time,
     step_edges, time_mean,
@@ -38,26 +39,35 @@ def quiescent(folder):
     return [("iq_ua", time_mean(time, current, end - 10e-6, end) * 1e6)]
 
 
-STABILITY_COLUMNS = [
-    "return_v_re", "return_v_im", "forward_v_re", "forward_v_im",
-    "return_i_re", "return_i_im", "forward_i_re", "forward_i_im",
-]
+PROBE_READINGS = ["return_v", "forward_v", "return_i", "forward_i"]
+LOOP_BREAKS = ["gate", "fb"]
+
+
+def break_margin(trace, frequency, name):
+    """Phase margin and crossover of the loop broken at one probe, columns NAME_return_v_re and so on."""
+    def phasor(reading):
+        key = f"{name}_{reading}"
+        return column(trace, key + "_re", "stability.dat") + 1j * column(trace, key + "_im", "stability.dat")
+
+    gain = tian_loop_gain(*(phasor(reading) for reading in PROBE_READINGS))
+    try:
+        return margins(frequency, gain)
+    except MeasureError as error:
+        raise MeasureError(f"stability.dat, loop broken at {name}: {error}")
 
 
 def stability(folder):
     checked_trace(folder, "op.dat", settled=True)
     trace = read_wrdata(folder / "stability.dat")
     frequency = scale(trace, "frequency", "stability.dat", strict=True)
-    parts = {name: column(trace, name, "stability.dat") for name in STABILITY_COLUMNS}
+    results = {name: break_margin(trace, frequency, name) for name in LOOP_BREAKS}
 
-    def phasor(name):
-        return parts[name + "_re"] + 1j * parts[name + "_im"]
-
-    gain = tian_loop_gain(
-        phasor("return_v"), phasor("forward_v"), phasor("return_i"), phasor("forward_i")
-    )
-    margin, crossover = margins(frequency, gain)
-    return [("pm_deg", margin), ("crossover_hz", crossover)]
+    # ties go to the first break listed
+    worst = min(LOOP_BREAKS, key=lambda name: results[name][0])
+    figures = []
+    for name in LOOP_BREAKS:
+        figures += [(f"pm_{name}_deg", results[name][0]), (f"crossover_{name}_hz", results[name][1])]
+    return figures + [("pm_deg", results[worst][0]), ("crossover_hz", results[worst][1])]
 
 
 def loadstep(folder):
@@ -116,16 +126,21 @@ def only_keys(facts, keys, source):
             raise MeasureError(f"{source}: unknown line '{name}'")
 
 
+SINK_SETTLED = 2e-6
+
+
 def testsink(folder):
     facts = read_facts(folder / "testsink.txt")
-    only_keys(facts, {"enable"}, "testsink.txt")
+    only_keys(facts, {"enable", "beneath"}, "testsink.txt")
     enable_name = named_net(facts, "enable", "testsink.txt")
+    beneath_name = named_net(facts, "beneath", "testsink.txt")
 
     trace = checked_trace(folder, "testsink.dat")
     time = scale(trace, "time", "testsink.dat")
     current = column(trace, "isink", "testsink.dat")
-    enable = column(trace, enable_name, "testsink.dat")
-    half = enable - trace["v(vin)"] / 2
+    supply = column(trace, "isupply", "testsink.dat")
+    half = column(trace, enable_name, "testsink.dat") - trace["v(vin)"] / 2
+    below = column(trace, beneath_name, "testsink.dat") - trace["v(vin)"] / 2
 
     rises = crossings(time, half, 0.0, +1)
     if not rises:
@@ -133,14 +148,37 @@ def testsink(folder):
     rise = rises[0]
     fall = first_crossing(time, half, 0.0, -1, rise, enable_name)
 
-    level = time_mean(time, current, fall - 2e-6, fall)
-    initial = float(np.interp(rise, time, current))
-    step = level - initial
+    # the lower leg must be on from before the step to the end of the trace
+    ons = crossings(time, below, 0.0, +1)
+    if not ons or ons[0] > rise - SINK_SETTLED:
+        raise MeasureError(
+            f"testsink.dat: {beneath_name} is not high {SINK_SETTLED * 1e6:g} us before {enable_name} rises"
+        )
+    if crossings(time, below, 0.0, -1) or below[-1] <= 0:
+        raise MeasureError(f"testsink.dat: {beneath_name} does not stay high to the end")
+    idle = sum(time_mean(time, np.abs(part), time[0], ons[0] - 0.1e-6) for part in (current, supply))
+
+    base = time_mean(time, current, rise - SINK_SETTLED, rise)
+    level = time_mean(time, current, fall - SINK_SETTLED, fall)
+    step = level - base
     if step <= 0:
         raise MeasureError("testsink.dat: isink does not rise after the enable rises")
-    low = first_crossing(time, current, initial + 0.1 * step, +1, rise, "isink")
-    high = first_crossing(time, current, initial + 0.9 * step, +1, low, "isink")
-    return [("i4m_ma", level * 1e3), ("edge_us", (high - low) * 1e6)]
+    low = first_crossing(time, current, base + 0.1 * step, +1, rise, "isink")
+    high = first_crossing(time, current, base + 0.9 * step, +1, low, "isink")
+    fall_high = first_crossing(time, current, base + 0.9 * step, -1, fall, "isink")
+    fall_low = first_crossing(time, current, base + 0.1 * step, -1, fall_high, "isink")
+    if time[-1] - 1e-6 < fall_low:
+        raise MeasureError("testsink.dat: trace ends within 1 us of the release")
+    after = time_mean(time, current, time[-1] - 1e-6, time[-1])
+    return [
+        ("i4m_ma", level * 1e3),
+        ("edge_us", (high - low) * 1e6),
+        ("delay_us", (low - rise) * 1e6),
+        ("fall_us", (fall_low - fall_high) * 1e6),
+        ("i10u_ua", base * 1e6),
+        ("i10u_after_ua", after * 1e6),
+        ("idle_na", idle * 1e9),
+    ]
 
 
 def observe(folder):
@@ -190,6 +228,16 @@ def system_error(time, vin, vout, tester, switch, windows):
     return float(worst)
 
 
+def system_undershoot(time, vout, windows, step):
+    """Settled vout in the last window that ends by the start of the step, less the lowest vout in the step."""
+    start, end = step
+    before = [window for window in windows if window[1] <= start]
+    if not before:
+        raise MeasureError("system.txt: no window ends before the step starts")
+    level = time_mean(time, vout, *max(before, key=lambda window: window[1]))
+    return level - lowest(time, vout, start, end)
+
+
 def system(folder):
     windows, step, switch_name = system_facts(read_facts(folder / "system.txt"))
     trace = checked_trace(folder, "system.dat")
@@ -206,7 +254,8 @@ def system(folder):
             f"system.dat: supply current rises {rise * 1e3:.3g} mA in the step interval, under 3 mA"
         )
     worst = system_error(time, trace["v(vin)"], vout, tester, switch, windows)
-    return [("vout_error_mv", worst * 1e3)]
+    undershoot = system_undershoot(time, vout, windows, step)
+    return [("vout_error_mv", worst * 1e3), ("undershoot_mv", undershoot * 1e3)]
 
 
 def divider_error(frequency, ratio, nominal, top):
@@ -232,6 +281,38 @@ def ladder_ac(folder):
     return [("divider_gain_error_db", gain), ("divider_phase_error_deg", phase)]
 
 
+def step_start(current, source):
+    """Index of the last sample before the load current leaves its first value."""
+    step = current[-1] - current[0]
+    if abs(step) <= 1e-3 * np.abs(current).max():
+        raise MeasureError(f"{source}: the load current has no step")
+    moved = np.flatnonzero(np.abs(current - current[0]) >= 0.01 * abs(step))
+    return max(int(moved[0]) - 1, 0)
+
+
+def smallstep(folder):
+    checked_trace(folder, "op.dat", settled=True)
+    trace = checked_trace(folder, "smallstep.dat")
+    time = scale(trace, "time", "smallstep.dat")
+    vout = column(trace, "v(vout)", "smallstep.dat")
+    start = step_start(column(trace, "iload", "smallstep.dat"), "smallstep.dat")
+
+    if start < 1:
+        raise MeasureError("smallstep.dat: the load steps at the first sample, so nothing shows vout settled")
+    excursion = np.abs(vout[start:] - vout[start]).max()
+    drift = np.ptp(vout[:start + 1])
+    if drift > 0.1 * excursion:
+        raise MeasureError(
+            f"smallstep.dat: vout moves {drift * 1e3:.3g} mV before the step, against "
+            f"{excursion * 1e3:.3g} mV after it, so it was not settled"
+        )
+    frequency, damping, cycles = ring(time, vout, start)
+    return [
+        ("ring_hz", frequency), ("ring_damping", damping), ("ring_cycles", cycles),
+        ("excursion_mv", excursion * 1e3),
+    ]
+
+
 BENCHES = {
     "regulation": regulation,
     "quiescent": quiescent,
@@ -243,6 +324,7 @@ BENCHES = {
     "observe": observe,
     "system": system,
     "ladder_ac": ladder_ac,
+    "smallstep": smallstep,
 }
 
 

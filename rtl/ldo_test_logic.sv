@@ -39,7 +39,9 @@ module ldo_test_logic (
         end else if (!loaded) begin
             word     <= shift;
             loaded   <= 1'b1;
-            sink_10u <= (shift[1:0] == 2'b01);
+            // the 10 uA leg stays on beneath 1 mA and 4 mA, whose ramps start
+            // from its reference
+            sink_10u <= (shift[1:0] != 2'b00);
             sink_1m  <= (shift[1:0] == 2'b10);
             sink_4m  <= (shift[1:0] == 2'b11);
             obs_en   <= shift[3];

@@ -73,9 +73,10 @@ def test_quiescent_missing_column_fails(tmp_path):
 def write_stability(folder, forward_gain, output_impedance, input_admittance):
     readings = probe_readings(forward_gain, output_impedance, input_admittance)
     columns = {"frequency": FREQUENCY}
-    for name, value in zip(["return_v", "forward_v", "return_i", "forward_i"], readings):
-        columns[name + "_re"] = value.real
-        columns[name + "_im"] = value.imag
+    for loop_break in ["gate", "fb"]:
+        for name, value in zip(["return_v", "forward_v", "return_i", "forward_i"], readings):
+            columns[f"{loop_break}_{name}_re"] = value.real
+            columns[f"{loop_break}_{name}_im"] = value.imag
     write_wrdata(folder / "stability.dat", columns)
 
 
@@ -185,16 +186,19 @@ def test_startup_figures(tmp_path):
 
 # testsink
 
-def write_testsink(folder, facts="enable v(sink_4m)\n", direction=1):
+def write_testsink(folder, facts="enable v(sink_4m)\nbeneath v(sink_10u)\n", direction=1):
     time = np.linspace(0, 20e-6, 20001)
-    enable = np.interp(time, [0, 2e-6, 2.01e-6, 15e-6, 15.01e-6, 20e-6], [0, 0, 1.8, 1.8, 0, 0])
-    start = 2.005e-6
+    enable = np.interp(time, [0, 4e-6, 4.01e-6, 15e-6, 15.01e-6, 20e-6], [0, 0, 1.8, 1.8, 0, 0])
+    beneath = np.interp(time, [0, 1e-6, 1.01e-6, 20e-6], [0, 0, 1.8, 1.8])
+    start, stop = 4.005e-6, 15.005e-6
     current = np.where(time > start, 4e-3 * (1 - np.exp(-(time - start) / 0.3e-6)), 0.0)
+    current = np.where(time > stop, current * np.exp(-(time - stop) / 0.3e-6), current)
     if direction < 0:
         current = 4e-3 - current
     write_wrdata(folder / "testsink.dat", {
         "time": time, "v(vin)": np.full(time.size, 1.8), "isink": current,
-        "v(sink_4m)": enable, "v(vout)": np.full(time.size, 1.2),
+        "isupply": np.zeros(time.size), "v(sink_4m)": enable, "v(sink_10u)": beneath,
+        "v(vout)": np.full(time.size, 1.2),
     })
     (folder / "testsink.txt").write_text(facts)
 
@@ -212,7 +216,10 @@ def test_testsink_falling_current_fails(tmp_path):
         figures("testsink", tmp_path)
 
 
-@pytest.mark.parametrize("facts", ["", "enable sink_4m\n", "enable v(sink_4m)\nwindow 1 2 x\n", "enable v(sink_1m)\n"])
+@pytest.mark.parametrize("facts", [
+    "", "enable sink_4m\nbeneath v(sink_10u)\n", "enable v(sink_4m)\nbeneath v(sink_10u)\nwindow 1 2 x\n",
+    "enable v(sink_1m)\nbeneath v(sink_10u)\n", "enable v(sink_4m)\n",
+])
 def test_testsink_bad_facts_fail(tmp_path, facts):
     write_testsink(tmp_path, facts=facts)
     with pytest.raises(MeasureError):

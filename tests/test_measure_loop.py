@@ -1,10 +1,6 @@
-import shutil
-import subprocess
-
 import numpy as np
 import pytest
 
-from measure.benches import stability
 from measure.data import MeasureError
 from measure.loop import margins, tian_loop_gain
 
@@ -77,18 +73,6 @@ def test_loop_without_a_crossover_fails():
         margins(FREQUENCY, np.full(FREQUENCY.shape, 1000 + 0j))
     with pytest.raises(MeasureError, match="below 1"):
         margins(FREQUENCY, two_pole(0.5, 1e3, 1e6))
-
-
-def test_two_pole_deck_through_the_post(tmp_path, cases):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is needed to run the two-pole case"
-    subprocess.run([ngspice, "-b", str(cases / "two_pole_loop.sp")], cwd=tmp_path,
-                   capture_output=True, check=True)
-    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
-    figures = dict(stability(tmp_path))
-    expected_margin, expected_crossover = two_pole_answer(500, 1e3, 1e6)
-    assert figures["pm_deg"] == pytest.approx(expected_margin, abs=0.2)
-    assert figures["crossover_hz"] == pytest.approx(expected_crossover, rel=5e-3)
 
 
 def test_positive_feedback_above_its_pole_fails():

@@ -1,0 +1,37 @@
+bidlo smallstep: load step of 5% of {iload} with 2 ns edges, for the ring of the fast loop
+.include ip/ldo.spice
+
+* supply, reference and bias
+vvin vin 0 dc {vdd}
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* test enables low as the logic holds them in normal use, tester load on tst_out
+vlow enable_low 0 dc 0
+rsink10u sink_10u enable_low 1k
+rsink1m sink_1m enable_low 1k
+rsink4m sink_4m enable_low 1k
+robserve obs_en enable_low 1k
+ctester tst_out 0 10p
+
+iload vout 0 pwl 0 {iload} 300n {iload} 302n {1.05 * iload} 4u {1.05 * iload}
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
+.nodeset v(vout)=1.2 v(fb)=0.6
+* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.option gminsteps=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+wrdata op.dat v(vin) v(vout) v(fb) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+
+* 0.1 ns steps hold about 200 points a cycle of a 50 MHz ring
+save v(vin) v(vout) v(fb) v(gate) @iload[current]
+tran 0.1n 4u 0 0.1n
+let iload = @iload[current]
+wrdata smallstep.dat v(vin) v(vout) v(fb) v(gate) iload
+.endc
+.end
