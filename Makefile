@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl test signoff check clean review smallstep sinkstep
+.PHONY: all tables loop rtl test signoff check clean review smallstep sinkstep mismatch crossings
 
 all: tables rtl
 
@@ -64,3 +64,35 @@ SINKSTEP := $(BUILD)/review/sinkstep
 
 sinkstep: all
 	signoff sim review/bidlo_review.toml loadstep_sink --corner tt,ss_cold,ff_hot --at sink=0,1 -j 2 --out $(SINKSTEP)
+
+# mismatch spread of the output and of the amplifier's input error, once, outside the sign-off
+# A sim that stops is passed over here, and the summary then fails on every sample without a figure.
+MISMATCH ?= $(BUILD)/review/mismatch
+
+mismatch: all
+	-signoff sim signoff/bidlo.toml regulation --samples 200 -j 2 --corner tt,ss_cold,ff_hot --at vdd=1.5,1.95 \
+		--out $(MISMATCH)/regulation
+	-signoff sim review/bidlo_review.toml offset --samples 30 -j 2 --corner tt,ss_cold,ff_hot --out $(MISMATCH)/offset
+	status=0; \
+	$(PYTHON) -m measure.spread regulation vout_min_v,vout_max_v $(MISMATCH)/regulation || status=1; \
+	$(PYTHON) -m measure.spread offset offset_noload_mv,offset_4ma_mv $(MISMATCH)/offset || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings of supply, temperature and process, once, outside the sign-off
+# Regulation and startup run at the crossing's own supply, because their rows would sweep all three.
+CROSSINGS ?= $(BUILD)/review/crossings
+CROSSING_SUPPLIES := ss_cold_1v95=1.95 ff_hot_1v5=1.5 ss_cold_rc_low=1.5 ff_hot_rc_high=1.95 sf=1.8 fs=1.8
+CROSSING_BENCHES := regulation,startup,stability,testsink,observe,quiescent
+
+crossings: all
+	-for pair in $(CROSSING_SUPPLIES); do \
+		corner=$${pair%%=*}; vdd=$${pair##*=}; \
+		for bench in regulation startup; do \
+			signoff sim review/crossings.toml $$bench --corner $$corner --at vdd=$$vdd -j 2 \
+				--out $(CROSSINGS)/$$corner/$$bench; \
+		done; \
+		for bench in stability testsink observe quiescent; do \
+			signoff sim review/crossings.toml $$bench --corner $$corner -j 2 --out $(CROSSINGS)/$$corner/$$bench; \
+		done; \
+	done
+	$(PYTHON) -m measure.crossings $(CROSSINGS) $(CROSSING_BENCHES) $(CROSSING_SUPPLIES)

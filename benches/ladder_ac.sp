@@ -19,8 +19,11 @@ ctester tst_out 0 10p
 xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
 * the replica's ac current is shunted, so that only the divider and the pair's input load are seen
 cshunt xdut.irep 0 1
+* The bench holds vout and the 1 F shunt rules out a power-up start, so every tap of the
+* ladder gets a starting guess. Gmin stepping can land the xhigh_po ladder on a false point.
 .nodeset v(fb)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
+.nodeset v(xdut.xladder.t1)=1.125 v(xdut.xladder.t2)=1.05 v(xdut.xladder.t3)=0.975 v(xdut.xladder.t4)=0.9 v(xdut.xladder.t5)=0.825 v(xdut.xladder.t6)=0.75 v(xdut.xladder.t7)=0.675
+.nodeset v(xdut.xladder.b1)=0.525 v(xdut.xladder.b2)=0.45 v(xdut.xladder.b3)=0.375 v(xdut.xladder.b4)=0.3 v(xdut.xladder.b5)=0.225 v(xdut.xladder.b6)=0.15 v(xdut.xladder.b7)=0.075
 .option gminsteps=0
 
 .control

@@ -18,11 +18,13 @@ ctester tst_out 0 10p
 iload vout 0 pwl 0 10u 20u 10u 21u 4m 41u 4m 42u 10u 62u 10u
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
-.option gminsteps=0
 
 .control
 set num_threads=1
+
+* Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
+optran 0 0 0 1u 100u 0
 save v(vin) v(vout) @iload[current] v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 5n 62u 0 20n
 let iload = @iload[current]

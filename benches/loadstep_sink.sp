@@ -35,11 +35,13 @@ r4m drive_4m en_4m 200
 xsink vin 0 sink_out sink_ref en_10u en_1m en_4m ldo_test_sink
 
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
-.option gminsteps=0
 
 .control
 set num_threads=1
+
+* Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
+optran 0 0 0 1u 100u 0
 save v(vin) v(vout) @iload[current] i(vsense) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 5n 62u 0 20n
 let iload = @iload[current] + i(vsense)

@@ -18,11 +18,13 @@ ctester tst_out 0 10p
 iload vout 0 dc {iload}
 xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
 .nodeset v(vout)=1.2 v(fb)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
-.option gminsteps=0
 
 .control
 set num_threads=1
+
+* Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
+optran 0 0 0 1u 100u 0
 set wr_singlescale
 set wr_vecnames
 op

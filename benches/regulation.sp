@@ -18,11 +18,15 @@ ctester tst_out 0 10p
 iload vout 0 dc 0
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder (fb near 1.7 kV)
-.option gminsteps=0
 
 .control
 set num_threads=1
+
+* Every cold operating point is a 100 us power-up from the nodeset levels, with no Newton
+* start, gmin or source stepping. Under mismatch those put the xhigh_po ladder on false
+* points (fb at -1.5 kV, vout at 2.3 V), overflow its body expression, or settle the
+* no-load point 30 mV low.
+optran 0 0 0 1u 100u 0
 dc iload 0 4m 50u
 set wr_singlescale
 set wr_vecnames

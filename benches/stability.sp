@@ -15,7 +15,6 @@ rsink4m sink_4m enable_low 1k
 vobserve observe_drive 0 dc {observe * vdd}
 robserve obs_en observe_drive 1k
 ctester tst_out 0 10p
-rtester tst_out 0 10meg
 
 iload vout 0 dc {iload}
 xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in drive gate ldo_analog
@@ -23,8 +22,6 @@ xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in 
 * The ladder's res_xhigh_po can settle on a false operating point (fb near -1.5 kV at
 * 10 uA with observe closed), so the regulated levels are given as a starting guess.
 .nodeset v(vout)=1.2 v(fb_tap)=0.6 v(fb_in)=0.6 v(fb_probe)=0.6
-* source stepping: gmin stepping can land on a false operating point of the xhigh_po ladder
-.option gminsteps=0
 
 * gate probe: series source towards the pass device, shunt source into the node between
 vgate_return gate_probe drive dc 0
@@ -38,6 +35,10 @@ ifb_inject 0 fb_probe dc 0 ac 0
 
 .control
 set num_threads=1
+
+* Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
+optran 0 0 0 1u 100u 0
 set wr_singlescale
 set wr_vecnames
 op

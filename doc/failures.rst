@@ -134,3 +134,70 @@ Test logic co-simulation runs once a process
 Icarus's engine in d_cosim can start only once per ngspice process.
 A second analysis in the same deck prints "This VVP simulation has already run and can not be reused" and leaves the logic dead with its outputs low, and ngspice still exits 0.
 Every deck that contains the test logic runs exactly one analysis, and the AC benches use the ldo_analog subcircuit, which has no logic.
+
+Stability probe that saw only the outer loop
+--------------------------------------------
+
+The first stability bench broke the loop at fb only, where the outer loop's gain is below 1 at the frequency of the fast loop through Cc1, Cc2 and the pass gate.
+It read 51 to 88 degrees while the loop broken at the pass gate had 9.5 degrees at 4 mA (crossover 44.5 MHz), and a 5% load step at 4 mA rang for about nine cycles at 45 MHz.
+The gate is now a pair of ports (drive and gate) joined in the top, and the stability bench breaks the loop at both places and reports the worse margin.
+
+Cascode current against supply rejection
+----------------------------------------
+
+Damping the fast pair needs cascode gm of about 1.2 gmp (Cc1 + Cc2)^2 / (c1 CL).
+With the cascode branches at 12 times the replica current (80 uA at 4 mA) and 640 um of pass device, the gate break read 46 to 62 degrees, but the nmos stack's output resistance fell with the current and PSRR at 1 kHz and 4 mA fell to 41 dB at ss_cold.
+The pass device grew to 960 um, which damps the fast pair with its own gate capacitance and leaves the nmos stack 0.45 V at ss_cold and 4 mA, and the cascode gain came down to 7.
+PSRR at 1 kHz is then 47 dB at ss_cold.
+
+Replica path stiffening the pass gate
+-------------------------------------
+
+The amplifier's sources answer a change of the replica current at once, while its sinks follow only through the mirror.
+Above the mirror pole a falling gate therefore drives current back into the gate, which cost 10 to 15 degrees at 100 uA to 1 mA and raised the load-step undershoot to 250 mV.
+A capacitor on the replica diode restored the margin but left the diode node slow at the nA that the replica carries at light load, so the bias lagged the load step and start-up at ss_cold took 23 us.
+The replica diode now stays fast and a fixed 100 kohm and 2 pF low-pass feeds the tail and source mirrors.
+
+Replica share at no load
+------------------------
+
+The replica's drain sat at 0.05 to 0.1 V, so at no load it saw 1.4 to 1.8 V against the pass device's 0.3 to 0.75 V, and short-channel DIBL tripled its share of the current.
+The idle tail at ff_hot reached 1.2 uA and the no-load margin fell to 46 degrees.
+A cascode with its gate on vref_int holds the replica's drain near vout.
+
+Replica with a larger finger
+----------------------------
+
+A 1:200 and a 1:400 replica were tried to cut the replica's threshold mismatch, with the mirror gains scaled to keep the bias at 4 mA.
+Both lost the replica's excess share at light load, which speeds the amplifier in the first 100 ns of the load step, and the undershoot at ff_hot rose to 165 and 157 mV.
+The replica stays at 1:800.
+
+Start-up slew
+-------------
+
+With Cc1 + Cc2 near 2 pF the output rises during start-up at the tail floor over Cc1 + Cc2, because the pass device carries only about 20 uA then and the replica adds little.
+A tail floor of 0.25 uA gave 0.1 V/us and 23 us of settling at ss_cold.
+The floor is 0.33 uA (three bench units in series).
+A floor of 0.5 uA pulled fb 0.1 V below ground as the tail woke and took the no-load margin at ff_hot to 44 degrees.
+
+Dynamic tail boost from vout
+----------------------------
+
+A capacitor from vout to the tail bias was tried to speed the amplifier on a falling output.
+It modulated the tail at the loop's crossover and cost up to 15 degrees at light load at ff_hot, and the undershoot grew, so it was removed.
+
+False operating points under mismatch
+-------------------------------------
+
+Source stepping from the regulated guess still failed under mismatch.
+At tt and 1.5 V, 2 of 200 samples stopped with "out of range for ^" in the res_xhigh_po body, one converged with vout at 2.26 V and one with fb at -1475 V, and 7 converged 19 to 30 mV low at no load, which the operating check cannot tell from a real offset.
+The stability bench also found points with tst_out at -0.37 V, or with the return ratio at -180 degrees, at ss_cold and at two crossings.
+Every bench that starts from the regulated point now takes its operating point as a 100 us power-up from the guessed levels (optran with no Newton start, gmin or source stepping), and 1200 regulation samples over the three corners and both supplies gave a valid figure.
+The ladder's AC bench holds vout, so it keeps source stepping with a guess on every ladder tap.
+
+Tester's step on a parked gate
+------------------------------
+
+The word for observe and 4 mA followed the word for 10 uA, so the 10 pF tester load pulled vout down as the load stepped.
+The 10 uA leg was released at once while the 4 mA leg's ramp node needed 2.2 to 3.4 us to reach threshold, and vout fell 190 to 220 mV.
+The 10 uA leg now stays on beneath the higher levels, each upper leg's gate is lifted to the start of its ramp within 50 ns of its enable, and the system bench closes the switch in a word of its own and waits before the 4 mA word.

@@ -313,6 +313,24 @@ def smallstep(folder):
     ]
 
 
+def load_point(load, current, source):
+    """Index of the sweep point at the given load current."""
+    found = np.flatnonzero(np.abs(load - current) <= 1e-9 + 1e-6 * abs(current))
+    if found.size != 1:
+        raise MeasureError(f"{source}: no single sweep point at {current:.3g} A")
+    return int(found[0])
+
+
+def offset(folder):
+    trace = checked_trace(folder, "offset.dat", settled=True)
+    load = scale(trace, "i-sweep", "offset.dat", strict=True)
+    error = column(trace, "v(fb)", "offset.dat") - column(trace, "v(xdut.vref_int)", "offset.dat")
+    return [
+        ("offset_noload_mv", error[load_point(load, 0.0, "offset.dat")] * 1e3),
+        ("offset_4ma_mv", error[load_point(load, 4e-3, "offset.dat")] * 1e3),
+    ]
+
+
 BENCHES = {
     "regulation": regulation,
     "quiescent": quiescent,
@@ -325,6 +343,7 @@ BENCHES = {
     "system": system,
     "ladder_ac": ladder_ac,
     "smallstep": smallstep,
+    "offset": offset,
 }
 
 

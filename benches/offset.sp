@@ -1,0 +1,33 @@
+bidlo offset: error amplifier's input error, fb against vref_int, at no load and 4 mA
+.include ip/ldo.spice
+
+* supply, reference and bias
+vvin vin 0 dc {vdd}
+vref_drive vref_source 0 dc {vref}
+rref vref_source vref 10k
+iibias vin ibias dc 1u
+
+* test enables low as the logic holds them in normal use, tester load on tst_out
+vlow enable_low 0 dc 0
+rsink10u sink_10u enable_low 1k
+rsink1m sink_1m enable_low 1k
+rsink4m sink_4m enable_low 1k
+robserve obs_en enable_low 1k
+ctester tst_out 0 10p
+
+iload vout 0 dc 0
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
+.nodeset v(vout)=1.2 v(fb)=0.6
+
+.control
+set num_threads=1
+
+* Every cold operating point is a 100 us power-up from zero: a Newton start, gmin or
+* source stepping can put the xhigh_po ladder on a false point under mismatch.
+optran 0 0 0 100n 100u 0
+dc iload 0 4m 4m
+set wr_singlescale
+set wr_vecnames
+wrdata offset.dat v(vin) v(vout) v(fb) v(xdut.vref_int) v(gate) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
+.endc
+.end
