@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
-They worked concrete cases through it by hand calculation and reported nine faults, each with its failing case.
-The plan was changed to fix them, and the table below keeps each finding with the run that now covers it.
-Figures are from the schematic netlists.
-"CI" names the sign-off run of ``signoff run signoff/bidlo.toml`` that ``make check`` starts, and "review" names ``make review``, which was run once outside CI.
+They worked concrete cases through it by hand calculation and reported nine faults (R1 to R9), each with its failing case.
+The first cut on transistors was then reviewed from its netlists and waveforms (R10 to R12), and the redesign that fixed R10 was reviewed by reading and hand calculation, with no circuit simulation (R13 to R20).
+Each finding is kept below with its fix and the run that now covers it.
+Every figure is from the schematic netlists; no layout is drawn yet.
+
+The runs are named as follows.
+"CI" is ``signoff run signoff/bidlo.toml``, which ``make check`` starts.
+"review" is ``make review``, "loop" is ``make loop`` (``sizing/loop.py``), "smallstep", "sinkstep", "mismatch" and "crossings" are the make targets of those names, and each was run once outside CI on the netlists of this revision unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,45 +23,107 @@ Figures are from the schematic netlists.
    * - R1
      - With a fixed amplifier bias, the no-load output pole (pass device at the ladder's 2 uA) lies near a 3 MHz crossover and leaves 4 to 20 degrees of phase margin, while a slower loop misses PSRR at 100 kHz.
      - critical
-     - The amplifier's bias follows the pass current through a 1:800 replica of the pass device on a floor (tail 0.5 uA at no load), limited by a 100 kOhm res_high_po clamp (tail 14 uA at 4 mA, tt). Cc1 = Cc2 = 1.58 pF. sizing/loop.py finds the roots of the full loop instead of the closed forms.
-     - ``make loop``: no-load phase margin 54.8, 57.2 and 54.2 degrees at tt, ss_cold and ff_hot with 100 pF, 52.9, 55.3 and 52.3 with 110 pF. CI: phase_margin at 0, 10 uA and 4 mA with observe open and closed, worst 51.2 degrees (ff_hot, no load, observe closed); psrr_100k worst 34.3 dB (ss_cold); iq 8.0 uA (tt).
+     - The amplifier's bias follows the pass current through a 1:800 replica of the pass device. The tail carries 0.33 uA plus 6 times the replica current and each cascode branch 1 uA plus 7 times it, limited by a 100 kOhm res_high_po clamp that bites at 4 mA only at ss_cold. An 8 uA bleed from vout holds about 10 uA in the pass device at no load. sizing/loop.py finds the roots of the full loop.
+     - CI: phase_margin worst 48.5 degrees (ff_hot, no load, observe closed), psrr_100k worst 43.0 dB (ss_cold), iq 17.97 uA (tt).
    * - R2
      - The ladder's poly capacitance and the pair's input form a pole near crossover at fb, which costs up to 71 degrees of margin at 4 mA.
      - major
      - A cap_mim_m3_1 Cff of 0.29 pF across the upper half, sized with the input pair in place. The fb node and Cff are in sizing/loop.py.
-     - Review (benches/ladder_ac.sp, the ladder in place with the amplifier's input on its tap and the replica's AC current shunted): largest error of v(fb)/v(vout) against 0.5 up to 10 MHz is 0.12 dB and 4.4 degrees at tt, 0.42 dB and 7.5 degrees at ss_cold, 0.32 dB and 2.3 degrees at ff_hot. The first Cff of 0.4 pF overshot by 1.6 dB at ss_cold and was reduced. Then the stability rows as in R1.
+     - Review (benches/ladder_ac.sp) on the first cut: largest error of v(fb)/v(vout) against 0.5 up to 10 MHz of 0.12 dB and 4.4 degrees at tt, 0.42 dB and 7.5 degrees at ss_cold, 0.32 dB and 2.3 degrees at ff_hot. The same bench with the start of R11 gave 0.28, 0.28 and 0.65 dB and 3.9, 5.9 and 2.1 degrees.
    * - R3
      - Cc2 adds to Cc1 at the pass gate, so a crossover sized as beta gm1 / Cc1 lands at half its value.
      - major
      - The crossover is taken as beta gm1 / (Cc1 + Cc2), and c1 / (Cc1 + Cc2) enters the damping, in sizing/loop.py.
-     - Review, stability at tt, 4 mA: 3.10 MHz with Cc2 against the script's 3.14 MHz (1% apart), 6.03 MHz without Cc2 against 5.91 MHz (2% apart). Script zeros at tt, 4 mA: -1.75 (Cff), -6.99 and -33.7 MHz with Cc2; -1.75, -33.7 and -170 MHz without. At no load with Cc2: -1.75, -1.84 and +4.22 MHz.
+     - Loop, this revision: crossover at fb at tt and 4 mA of 11.7 MHz with Cc2 and 20.9 MHz without. CI: 13.2 MHz with Cc2 (the script is 11% low). On the first cut the bench gave 3.10 MHz with Cc2 against the script's 3.14 MHz.
    * - R4
      - With vref present from t = 0 the pass gate must slew 0.45 to 0.7 V when vout meets the reference, and the output peaks at 1.28 to 1.39 V against 1.3 V.
      - major
-     - ldo_soft_start, 229 kOhm of res_xhigh_po and 9.8 pF of cap_mim_m3_1 (2.25 us at tt) between vref and the amplifier, and a tail that the replica raises while the pass device is in dropout.
-     - CI: startup at 1.5, 1.8 and 1.95 V at every corner, peak 1.249 V at worst (ff_hot, 1.95 V), settling 15.2 us at worst (ss_cold, 1.5 V). Review with the RC shorted: the bench's operating check refuses every run, because the 0.6 V reference step at vin near 0 lifts the fold node 8 mV past vin + 0.1 V. Read from those runs' data files without the check, the peak is 1.250 V at ff_hot and 1.95 V, so the soft start removes less than 1 mV of overshoot in this design. The 9.8 pF is kept because it also holds vref_int against the tail's coupling through the pair (see the design failures).
+     - ldo_soft_start, 229 kOhm of res_xhigh_po and 9.8 pF of cap_mim_m3_1 (2.25 us at tt), and a tail that the replica raises while the pass device is in dropout.
+     - CI: startup peak 1.204 V at worst, settling 19.5 us at worst (ss_cold, 1.5 V, see R14). Review on the first cut with the RC shorted: the soft start removed less than 1 mV of overshoot there, and is kept because it also holds vref_int against the tail's coupling through the pair.
    * - R5
      - A check on every node trips on vref and the ibias diode while vin is below 0.5 V, tst_out counts while the switch is open, and DC and AC benches take false operating points of res_xhigh_po unchecked.
      - major
      - measure/check.py checks only the macro's own nets (between -0.1 V and vin + 0.1 V) and, in DC and AC benches, vout between 1.0 and 1.4 V. The system error counts tst_out only while the observe enable is high.
-     - tests/test_measure_check.py and tests/test_measure_benches.py, all passing: a start-up trace with vref ahead of vin passes, the same trace with vout 0.2 V above vin fails, an operating point with vout at 300 V fails, and a system trace with the switch open does not count tst_out. The check refused two false operating points in development (fb at -1473 V and at 1.7 kV), now avoided by a nodeset and source stepping in every bench that starts from the regulated point.
+     - tests/test_measure_check.py and tests/test_measure_benches.py pass. The check refused the false points of R11 and R15 in development.
    * - R6
      - An input offset sigma of 2.5 mV gives 15 mV at the output at 3 sigma, and with the worst of 30 seeds near 3.3 sigma the error budget reached 26.8 of 30 mV.
      - minor
-     - Input pair of 100 um2 a device (pfet_01v8_lvt 200/0.5), sinks of 144 um2 and sources of 200 um2 a side.
-     - Not run yet: the 30-seed run of the error amplifier alone that prints its input offset. CI's mismatch rows (30 seeds at tt, 1.5 and 1.95 V) give vout from 1.1818 to 1.2115 V.
+     - Input pair of 100 um2 a device (pfet_01v8_lvt 200/0.5), sinks of 270 um2 and sources of 160 um2 a side.
+     - Mismatch (benches/offset.sp, v(fb) - v(vref_int), 30 seeds, each corner at its own supply): input sigma 2.86, 3.03 and 2.69 mV at no load and 1.82, 1.89 and 1.78 mV at 4 mA (tt, ss_cold, ff_hot). The 2 mV budget is missed at no load and stands on the pending list (see R19). CI: vout_low_mismatch 1.1891 V and vout_high_mismatch 1.2108 V over 30 seeds at every corner. Mismatch, 200 seeds a corner at 1.5 and 1.95 V: 1.1847 to 1.2166 V, sigma 3.6 to 5.0 mV.
    * - R7
      - A pass device that leaks 1 uA at vsg 0.1 V sits at vsg near 0.13 V at no load, ff_hot and 1.95 V, which takes the amplifier's PMOS sources out of saturation.
      - minor
-     - Pass device at L = 0.18 um, which leaks 0.6 uA at vsg 0.2 V at ff_hot.
-     - CI, regulation at ff_hot and 1.95 V: vout_max 1.2028 V; the pass gate sits at vsg 0.292 V at no load in the same run.
+     - Pass device at L = 0.18 um, and the 8 uA bleed, which keeps about 10 uA in the pass device at no load.
+     - CI: regulation at ff_hot, vout_max 1.2040 V. See R18 for the pmos cascode at ff_hot and light load.
    * - R8
      - The plan's undershoot check S / (CL wn^2) passed designs whose pass gate slews too slowly, for example 132 mV with c1 = 2 pF.
      - minor
      - The gate-charge estimate (c1 dVg - I_tail t) / (Cc1 + Cc2) in sizing/loop.py.
-     - ``make loop``: 91, 73 and 121 mV at tt, ss_cold and ff_hot. CI, loadstep: 99.3, 89.8 and 114.3 mV.
+     - CI: undershoot 122.8, 109.1 and 143.2 mV (tt, ss_cold, ff_hot). Loop prints 199, 159 and 262 mV: the estimate leaves out the tail that the replica adds during the edge, so it no longer bounds this design (see R17).
    * - R9
      - Sink edges allowed from 0.5 to 2 us make the tester's step a different test from the specification's 1 us edges.
      - minor
-     - Each sink leg's gate is ramped by the 1 uA reference into a cap_mim_m3_1, which gives an edge of 0.8 us.
-     - CI, testsink: edge 0.808, 0.852 and 0.811 us at tt, ss_cold and ff_hot. Not run yet: the load step with the sink as the load against the bench's source.
+     - Each upper sink leg's gate is a ramp node charged by 2 uA into a cap_mim_m3_1 and lifted to the start of its ramp within 50 ns of its enable.
+     - CI, testsink: edge 0.788, 0.838 and 0.782 us, delay from the enable to 10% 0.121, 0.143 and 0.117 us (project rows sink_edge and sink_delay). Sinkstep, undershoot / overshoot / settling with the bench's source against the sink as the load: tt 123.3 / 42.7 mV / 3.13 us against 113.5 / 18.5 mV / 3.12 us, ss_cold 109.1 / 39.7 / 3.00 against 90.8 / 16.4 / 2.97, ff_hot 143.8 / 47.4 / 2.95 against 137.3 / 17.3 / 2.95. The sink's S-shaped edge reads up to 17% less undershoot, and its soft end reads less than half the overshoot, so the tester's overshoot is not the specification's figure.
+   * - R10
+     - Broken at the pass gate, the first cut had 59, 53, 22, 13.5, 11 and 9.5 degrees at 0, 10 uA, 100 uA, 400 uA, 1 mA and 4 mA (tt), and a 5% load step rang for about nine cycles at 45 MHz at 4 mA. The stability bench broke the loop at fb only.
+     - critical
+     - The stability bench breaks the loop at the pass gate and at fb (project row phase_margin_between at 100 uA, 400 uA and 1 mA). The cascode branches carry 7 times the replica current (48 uA at 4 mA) in nfet_01v8_lvt 40/0.35 and pfet_01v8_lvt 100/0.35, Cc1 = Cc2 = 0.98 pF, the pass device is 960 um, and the replica path is low-passed at 0.8 MHz. The design failures describe the steps.
+     - CI: phase_margin 54.4, 49.0 and 48.5 degrees and phase_margin_between 57.5, 52.0 and 52.3 degrees (tt, ss_cold, ff_hot, worst over both breaks and observe open and closed). Smallstep on the first cut: rings of 6.07, 23.7 and 45.9 MHz with damping 0.18, 0.10 and 0.08 at 100 uA, 1 mA and 4 mA, against the script's least-damped pairs of 5.1, 19.8 and 45.0 MHz (16%, 16% and 2% low). Smallstep on this revision: no ring at any of the three loads (damping above about 0.7, doc/ring_4ma.png). Loop: least-damped pair 40.4 MHz with damping 0.51 (ss_cold, 1 mA); the 0.55 target is missed from 400 uA to 4 mA at ss_cold (0.51 to 0.55), and the 55 degree target is missed at ss_cold from 1 mA up, at ff_hot up to 100 uA and at tt and 4 mA (54.4 degrees).
+   * - R11
+     - Under mismatch, regulation runs at tt and 1.5 V lost 4 of 200 samples (overflow in the res_xhigh_po body, vout at 2.26 V), ff_hot lost 2 of 30 with fb at -1474 V, and 7 of 200 converged 19 to 30 mV low at no load, which the operating check accepts.
+     - major
+     - Every bench that starts from the regulated point takes its operating point as a 100 us power-up from the guessed levels (optran with no Newton start, gmin or source stepping). ladder_ac, whose vout is held, keeps source stepping with a guess on every ladder tap.
+     - Mismatch: 1200 regulation samples (200 a corner at 1.5 and 1.95 V) gave a figure each, lowest vout_min 1.1847 V. CI: 30 seeds at every corner, all valid. Crossings: every stability case prints a figure.
+   * - R12
+     - The tester's step applied 0 to 4 mA to a pass gate parked near vin, because the 10 uA leg was released at once and the 4 mA leg's ramp node needed 2.2 to 3.4 us to reach threshold, and vout fell 190 to 220 mV.
+     - major
+     - The 10 uA leg stays on beneath 1 mA and 4 mA (the logic's decode), the upper legs start their ramps within 50 ns of their enable, and the system bench closes the switch in a word of its own and waits before the 4 mA word.
+     - CI: tester_undershoot 113.1, 91.0 and 137.2 mV (project row, at most 150 mV), function 2.36, 2.49 and 4.03 mV (tt, ss_cold, ff_hot).
+   * - R13
+     - At no load the replica, a 1.2 um by 0.18 um finger in weak inversion, sets about half of the tail at ff_hot. Its threshold sigma of 12.6 mV scales the replica current by 1.34 a sigma, and a 2-sigma strong replica takes the no-load margin at ff_hot from 48.5 to about 41.6 degrees (hand estimate on the script's model).
+     - major
+     - Tried twice: a 1:200 replica (4.8 um) and a 1:400 replica (2.4 um), with the mirror gains scaled to keep the bias at 4 mA. Both cured the no-load spread but lost the replica's extra share at light load, and the undershoot at ff_hot rose to 165 and 157 mV. The 1:800 replica stays.
+     - Open, on the pending list (replica_mismatch_margin). The stability bench is not run under mismatch. Test: the stability bench at ff_hot, 0 and 10 uA, with 30 seeds.
+   * - R14
+     - Start-up at ss_cold and 1.5 V settles at 19.5 us against 20 us, because the amplifier wakes only once vin is near 1.5 V and the output then rises at the tail floor over Cc1 + Cc2 (0.14 V/us).
+     - major
+     - Tried: a doubled pull on vbp during the ramp (19.6 us, no gain) and a tail floor of 0.5 uA (fb pulled 0.1 V below ground as the tail woke, and 44.4 degrees at ff_hot with no load). The 0.33 uA floor stays. A start-up current that acts only while vout is low is the remedy left.
+     - CI: startup settling 16.6, 19.5 and 15.1 us (tt, ss_cold, ff_hot). Crossings: 15.1 to 18.4 us. The margin of 0.5 us must be checked again on the extracted core.
+   * - R15
+     - The stability bench at ss_cold, 4 mA and observe open converged with tst_out at -0.37 V and vout at 1.168 V, so that row printed no figure.
+     - major
+     - The power-up start of R11 in the stability and small-step benches.
+     - CI: every one of the 36 stability cases prints a figure.
+   * - R16
+     - Damping at ss_cold from 400 uA to 4 mA is 0.51 to 0.52 in the script, and the replica clamp in the script leaves out the replica's cascode, which gives 0.506 with the operating point's replica current.
+     - minor
+     - None in this revision. The bench's gate break at those loads reads 49.0 to 55.2 degrees.
+     - Loop and CI as in R10.
+   * - R17
+     - Undershoot is 122.8, 109.1 and 143.2 mV against the plan's 100 mV target and the first cut's 99, 90 and 114 mV, and the script's gate-charge estimate reads 1.46 to 1.83 times the bench.
+     - minor
+     - None beyond the bleed and the tail gain. The undershoot forms in the first 100 ns, while the load is 0.4 mA.
+     - CI as in R8. The 100 mV target is missed at tt and ff_hot.
+   * - R18
+     - At ff_hot and light load the output pmos cascode has 0.11 to 0.135 V across it, and the amplifier's gain there is about 50 dB against the plan's 60 dB.
+     - minor
+     - Tried: a wider pmos cascode bias diode (24/2), which gives the cascode more room but cost about 2 dB of PSRR at 1 kHz at ss_cold in a trial with the 1:200 replica. The 8/2 diode stays.
+     - CI: vout_high 1.2040 V at ff_hot and 1.95 V.
+   * - R19
+     - Input offset sigma at no load is 3.0 to 3.5 mV by hand, because the sinks and sources carry 5 to 6 times the pair's current there.
+     - minor
+     - None in this revision.
+     - Mismatch as in R6 (2.7 to 3.0 mV from 30 seeds). Open, on the pending list (amplifier_offset_noload).
+   * - R20
+     - sizing/loop.py caps the pass device's gm/ID at 13 to 17 below 400 uA, where the tables end, and reads the no-load margins 2.5 to 7 degrees high.
+     - minor
+     - None. The bench, not the script, judges the margins.
+     - Loop against CI: no load at ff_hot, 56.8 against 49.6 degrees at the gate break.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, configured in review/crossings.toml: ss at 0 C and 1.95 V, ff at 70 C and 1.5 V, ss at 0 C and 1.5 V with resistors and capacitors low, ff at 70 C and 1.95 V with them high, and sf and fs at 1.8 V and 27 C.
+Every row was met there, and every run printed its figures.
+The worst phase margin was 49.5 degrees at the locked loads and 52.2 degrees at the loads between them, the output stayed within 1.1989 to 1.2041 V (1.1892 to 1.2109 V over 30 seeds), start-up settled in 15.1 to 18.4 us with a peak of 1.2052 V at most, the sink gave 3.85 to 4.29 mA with edges of 0.74 to 0.89 us, and the quiescent current was 16.96 to 19.29 uA.

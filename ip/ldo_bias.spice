@@ -43,7 +43,7 @@ xn2d vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.5
 xr2 vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=102
 xcf vbnf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* tail bias: 6 irep plus a 0.08 uA floor into the diode, tail four units of it
+* tail bias: the tail, four units of the diode, carries 6 irep plus a 0.33 uA floor
 * the floor is three bench units in series; it sets the no-load crossover and the start-up slew
 xn3a vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3b vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -56,8 +56,8 @@ xn7b nt1 ibias nt2 vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4
 xn7c nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 vtail vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pmos source bias: 7 irep plus 0.25 uA into the diode, each source four units of it
-* the cascodes then carry 1 uA plus 7 irep, 48 uA at 4 mA, which damps the inner loop
+* pmos source bias: each source, four units of the diode, carries 7 irep plus 1 uA
+* 48 uA in each cascode at 4 mA, which damps the inner loop
 xn6a vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn6b vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn6c vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -15,7 +15,7 @@ xm0d tail vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.6
 
 * current sinks, wide-swing mirror of the fold branch
 * 270 um2 a side; W/L 30 keeps vdsat under 0.12 V at 70 uA, so the sinks stay saturated
-* under the 0.45 V that the pass gate leaves the nmos stack at ss_cold and 4 mA
+* under the 0.44 V that the pass gate leaves the nmos stack at ss_cold and 4 mA
 xm2a1 fold mirror vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xm2a2 fold mirror vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
 xm2a3 fold mirror vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=1 ad=6.525 as=6.525 pd=45.58 ps=45.58
@@ -53,7 +53,7 @@ xcc1 vout cc1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 vout cc2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pass device, 960 um in 8 um fingers
-* 4 mA at vsd 0.3 V leaves the gate at 0.45 V at ss_cold, which the nmos stack needs;
+* 4 mA at vsd 0.3 V leaves the gate at 0.44 V at ss_cold, which the nmos stack needs;
 * the larger gate capacitance also damps the inner loop at high load
 xmp1 vout gate vin vin sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xmp2 vout gate vin vin sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48

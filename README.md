@@ -3,7 +3,7 @@
 Bidlo is a capacitor-less low-dropout regulator, a hard macro on SKY130 for a remotely powered cortical implant.
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V, at 0 to 70 C, with no external capacitor.
 The loop uses symmetric single-ended cascode compensation: the folded-cascode error amplifier carries Cc1 on its NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
-The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow and stable at no load and fast at 4 mA.
+The amplifier's tail and cascode currents follow the load through a 1:800 replica of the pass device, so the loop is slow and stable at no load and fast at 4 mA, and the fast loop through Cc1, Cc2 and the pass gate stays damped at every load.
 A production tester steps an on-chip load sink and observes the output through a 4-bit word that it clocks in.
 
 ## Block diagram
@@ -34,36 +34,49 @@ A production tester steps an on-chip load sink and observes the output through a
 | tst_out | output | vout through the observe switch, for a 10 pF tester load |
 
 The word's bits are [1:0] sink level (00 off, 01 10 uA, 10 1 mA, 11 4 mA), [2] strobe (not acted on yet) and [3] observe.
+The 10 uA leg stays on beneath the 1 mA and 4 mA levels, and each upper leg ramps over 0.8 us (10 to 90%) from its enable.
 An open or grounded test pin holds the logic in reset, with the sink off and the switch open.
 
 ## Results
 
 Every figure below is from the schematic netlists (no layout is drawn yet), from the sign-off run `signoff run signoff/bidlo.toml` that `make check` starts, whose table is left in build/signoff/bidlo/spec/table.md.
-Each cell gives the worst value at that corner over the row's supplies and loads.
+Each cell gives the worst value at that corner over the row's supplies, loads and observe settings.
+Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1995 | 1.1994 | 1.1997 |
-| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2018 | 1.2015 | 1.2028 |
-| Output under mismatch, 30 seeds, 1.5 and 1.95 V | 1.17 to 1.23 V | 1.1818 to 1.2115 | | |
-| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 8.00 | | |
-| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 57.0 | 60.7 | 51.2 |
-| Crossover at 4 mA (not a row) | | 3.10 MHz | 2.44 MHz | 3.48 MHz |
-| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 99.3 | 89.8 | 114.3 |
-| Settling to 3 mV | <= 4 us | 1.90 | 1.54 | 1.97 |
-| Overshoot on release | <= 150 mV | 64.9 | 61.9 | 71.3 |
-| PSRR at 1 kHz, 4 mA | >= 46 dB | 58.3 | 52.9 | 57.3 |
-| PSRR at 100 kHz, 4 mA | >= 26 dB | 35.7 | 34.3 | 36.6 |
-| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 16.1 | 14.8 | 16.9 |
-| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 13.1 | 15.2 | 14.6 |
-| Start-up peak | <= 1.3 V | 1.204 | 1.202 | 1.249 |
-| Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.13 | 3.76 | 4.34 |
+| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1998 |
+| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2026 | 1.2019 | 1.2040 |
+| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1903 | 1.1891 | 1.1920 |
+| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2095 | 1.2089 | 1.2108 |
+| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 17.97 | | |
+| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.4 | 49.0 | 48.5 |
+| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 57.5 | 52.0 | 52.3 |
+| Crossover at 4 mA, gate break / fb break (not a row) | | 80.8 / 13.2 MHz | 81.9 / 10.0 MHz | 70.2 / 14.6 MHz |
+| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 122.8 | 109.1 | 143.2 |
+| Settling to 3 mV | <= 4 us | 3.12 | 2.99 | 2.94 |
+| Overshoot on release | <= 150 mV | 42.7 | 39.7 | 47.4 |
+| PSRR at 1 kHz, 4 mA | >= 46 dB | 50.9 | 47.7 | 51.0 |
+| PSRR at 100 kHz, 4 mA | >= 26 dB | 45.1 | 43.0 | 45.8 |
+| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 28.0 | 24.8 | 29.4 |
+| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.6 | 19.5 | 15.1 |
+| Start-up peak | <= 1.3 V | 1.204 | 1.203 | 1.204 |
+| Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
+| Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.788 | 0.838 | 0.782 |
+| Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.121 | 0.143 | 0.117 |
 | Observed output error, 10 pF tester load | <= 3 mV | < 0.001 | < 0.001 | < 0.001 |
-| Whole macro under the tester's sequence | <= 30 mV | 1.50 | 0.55 | 2.84 |
+| Whole macro under the tester's sequence | <= 30 mV | 2.36 | 2.49 | 4.03 |
+| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 113.1 | 91.0 | 137.2 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
-The stretch row for PSRR at 1 MHz is missed at every corner.
+Both stretch rows are met.
+The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold from 1 mA up, at ff_hot up to 100 uA and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at tt and ff_hot.
+The start-up row at ss_cold and 1.5 V has 0.5 us of margin.
+The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds) misses the plan's 2 mV budget, and the stability bench is not run under mismatch; both stand on the pending list.
 The Verilog-A model, the logic's own testbench and reset test, the logic's OpenROAD flow and the drawn core are not built yet, and signoff/pending lists them with every other open item.
+The design review table in doc/ gives the runs outside CI (crossings, 200-seed mismatch runs, small steps, the sink as the load) with their figures, and the design failures beside it record what failed on the way and why.
+
+![vout after a 200 uA step at 4 mA, schematic, from make smallstep](doc/ring_4ma.png)
 
 ## Getting started
 
@@ -79,7 +92,8 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
 
     bash .ci/setup && make check
 
-`make review` repeats the design review's one-off runs, and `make loop` prints the loop sizing table.
+`make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked).
+The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives).
 
 ## Repository
 
