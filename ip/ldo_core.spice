@@ -27,7 +27,7 @@ xm2b4 cc1 mirror vss vss sky130_fd_pr__nfet_01v8 w=22.5 l=3 nf=1 ad=6.525 as=6.5
 
 * nmos cascodes, lvt so that vbcn from a regular diode leaves the sinks 0.15 to 0.25 V
 * Their sources carry Cc1, so gm / (Cc1 + C_cc1) must stay above the pass output pole:
-* W/L 114 keeps gm/ID near 18 at 60 uA, and L 0.35 keeps cgs to 0.1 pF.
+* W/L 114 keeps gm/ID near 18 at 48 uA, and L 0.35 keeps cgs to 0.1 pF.
 xm3a mirror vbcn fold vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm3b drive vbcn cc1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -48,7 +48,7 @@ xm5b3 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation, 0.98 pF each at tt
-* the inner loop's pair goes as 1 / Cc, the no-load outer margin as Cc squared
+* the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
 xcc1 vout cc1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 vout cc2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

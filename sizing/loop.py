@@ -11,7 +11,7 @@ import tables  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.loop import tian_loop_gain  # noqa: E402
+from measure.loop import margins, tian_loop_gain  # noqa: E402
 
 BETA = 0.5
 VOUT = 1.2
@@ -337,22 +337,6 @@ def loop_gain(p, port, frequencies):
         i = solve(f, 0.0, 1.0)
         gains.append(tian_loop_gain(v[probe], v[forward], i[returning], -i[injecting]))
     return np.array(gains)
-
-
-def margins(frequencies, gain):
-    """Worst phase margin over every unity crossing, with its crossover."""
-    magnitude = np.abs(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * round(phase[0] / 360)
-    worst = (float("nan"), float("nan"))
-    for k in np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1) |
-                            (magnitude[:-1] < 1) & (magnitude[1:] >= 1)):
-        share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
-        crossover = math.exp(math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k]))
-        margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
-        if math.isnan(worst[0]) or margin < worst[0]:
-            worst = (margin, crossover)
-    return worst
 
 
 FREQUENCIES = np.logspace(0, 9.5, 1200)
