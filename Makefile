@@ -2,9 +2,9 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl test signoff check clean review smallstep sinkstep mismatch crossings
+.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings
 
-all: tables rtl
+all: tables rtl layout
 
 tables: $(BUILD)/sizing/tables.done
 
@@ -21,6 +21,16 @@ $(BUILD)/rtl/ldo_test_logic.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s ldo_test_logic -o $@ $^
 
+# the drawn core; the picture in doc/ is drawn by KLayout's own Python
+layout: $(BUILD)/layout/ldo_core.gds
+
+$(BUILD)/layout/ldo_core.gds: layout/ldo_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/ldo_core.py $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py $(BUILD)/layout/ldo_core.gds doc/layout_core.png 800
+
 test: all loop
 	$(PYTHON) -m pytest -q tests
 
@@ -28,7 +38,10 @@ signoff: all
 	signoff run signoff/bidlo.toml
 
 check: test
-	signoff run signoff/bidlo.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; \
+	signoff run signoff/ldo_core.toml || status=1; \
+	signoff run signoff/bidlo.toml || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -49,8 +49,9 @@ xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 
 * compensation, 0.98 pF each at tt
 * the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
-xcc1 vout cc1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcc2 vout cc2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
+xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pass device, 960 um in 8 um fingers
 * 4 mA at vsd 0.3 V leaves the gate at 0.44 V at ss_cold, which the nmos stack needs;
@@ -74,10 +75,4 @@ xmp12 vout gate vin vin sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=10 ad=11.6 as=13.
 * tripled its share, and with it the idle tail at ff_hot.
 xmr repd gate vin vin sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmrc irep vref_int repd vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-* gate: 960 um of poly strap and the route to the amplifier
-cwgate gate vss 70f
-* fb: route from the ladder tap to the pair
-cwfb fb vss 20f
 .ends ldo_core
