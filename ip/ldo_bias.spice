@@ -43,17 +43,18 @@ xn2d vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.5
 xr2 vbn vbnf vss sky130_fd_pr__res_high_po w=0.35 l=102
 xcf vbnf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* tail bias: the tail, four units of the diode, carries 6 irep plus a 0.33 uA floor
-* the floor is three bench units in series; it sets the no-load crossover and the start-up slew
+* tail bias: the tail, four units of the diode, carries 6 irep plus a 0.38 uA floor
+* the floor is three bench units in series, widened to 2.3 um; it sets the no-load crossover
+* and the start-up slew, which the drawn pair's well capacitance on tail slowed by 3%
 xn3a vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3b vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3c vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3d vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3e vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn3f vtail vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn7a vtail ibias nt1 vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn7b nt1 ibias nt2 vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn7c nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn7a vtail ibias nt1 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
+xn7b nt1 ibias nt2 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
+xn7c nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
 xp4 vtail vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * pmos source bias: each source, four units of the diode, carries 7 irep plus 1 uA

@@ -47,11 +47,12 @@ xm5b2 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 xm5b3 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* compensation, 0.98 pF each at tt
+* compensation, 0.98 pF each at tt once drawn
 * the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
+* 21.55 um a side gives 0.94 pF; the extraction adds 40 fF between the plates
 * top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
-xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
+xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
 
 * pass device, 960 um in 8 um fingers
 * 4 mA at vsd 0.3 V leaves the gate at 0.44 V at ss_cold, which the nmos stack needs;

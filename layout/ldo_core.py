@@ -705,7 +705,7 @@ def draw_pass(lay, x0, y0, width):
 
 # core --------------------------------------------------------------------------------------
 
-CC = 22000          # Cc1 and Cc2, capm side
+CC = 21550          # Cc1 and Cc2, capm side
 CAP_GAP = 3000      # pair to each capacitor's capm
 GAP_N = 1800        # sink stack to pair: fold and cc1 in met3, vbcn and fb out in met2
 GAP_P = 4000        # pair to source stack: bias lines out, cc2 to Cc2, tail to the pair's well

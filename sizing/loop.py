@@ -29,13 +29,13 @@ DESIGN = dict(
     ncascode_w=40.0, ncascode_l=0.35,
     pcascode_w=100.0, pcascode_l=0.35,
     source_w=80.0, source_l=2.0,
-    cc_side=22.0, cff_side=12.0,
+    cc_side=21.55, cff_side=12.0,
     unit_w=3.2, unit_l=60.5, units_a_half=8,
     clamp_w=0.35, clamp_l=102.0,
     # bias law of ldo_bias: the tail and each cascode branch carry a fixed part
     # from the bench current plus a multiple of the replica current, and the
     # bleed holds a standing current through the pass device
-    tail_fixed=0.33e-6, tail_gain=6.0, cascode_fixed=1.0e-6, cascode_gain=7.0,
+    tail_fixed=0.38e-6, tail_gain=6.0, cascode_fixed=1.0e-6, cascode_gain=7.0,
     standing=8e-6,
 )
 
@@ -43,9 +43,10 @@ DESIGN = dict(
 # fingers (narrow-width effect); the operating point at tt gives 1.34 at 4 mA
 NARROW = 1.34
 
-# parasitics that the tables do not hold
-GATE_WIRE = 70e-15
-FB_WIRE = 20e-15
+# parasitics that the tables do not hold, read off the extracted core
+GATE_WIRE = 80e-15
+FB_WIRE = 30e-15
+PLATE = 0.0856e-15            # F/um2, met4 over the MIM's met3 plate, which the extraction adds
 JUNCTION = 1.0e-15            # F/um2, drain bottom plate
 POLY_CAP = 0.106e-15          # F/um2, poly resistor to substrate
 EDGE_TIME = 0.1e-6            # tail current's share of the gate charge in the undershoot
@@ -188,7 +189,7 @@ def circuit(corner, load, cout, cc2=True, d=DESIGN):
     m4 = operating("pfet_01v8_lvt", corner, d["pcascode_l"], cascode, d["pcascode_w"])
     m5 = operating("pfet_01v8", corner, d["source_l"], cascode, d["source_w"])
 
-    cc = mim(d["cc_side"], corner)
+    cc = mim(d["cc_side"], corner) + PLATE * d["cc_side"] ** 2
     junction = JUNCTION * 0.29
     return dict(
         corner=corner, load=load, cout=cout, pass_current=pass_current, bias=b,
