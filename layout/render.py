@@ -1,7 +1,3 @@
-"""Draws a GDS file to a PNG with the kit's KLayout layer colours. Run with $PYTHON_EXE:
-
-    $PYTHON_EXE layout/render.py IN.gds OUT.png [WIDTH]
-"""
 import os
 import sys
 
