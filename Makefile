@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings
+.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic
 
 all: tables rtl layout
 
@@ -109,3 +109,16 @@ crossings: all
 		done; \
 	done
 	$(PYTHON) -m measure.crossings $(CROSSINGS) $(CROSSING_BENCHES) $(CROSSING_SUPPLIES)
+
+# every bench of the sign-off on the schematic core, beside CI's runs on the extracted one, once, outside the sign-off
+SCHEMATIC := $(BUILD)/review/schematic
+BENCHES := regulation quiescent stability loadstep psrr startup testsink observe system
+
+schematic: all
+	mkdir -p $(SCHEMATIC)
+	status=0; \
+	for bench in $(BENCHES); do \
+		signoff sim signoff/bidlo.toml $$bench --schematic --corner tt,ss_cold,ff_hot -j 4 --out $(SCHEMATIC)/$$bench \
+			> $(SCHEMATIC)/$$bench.log 2>&1 || status=1; \
+		grep '^row' $(SCHEMATIC)/$$bench.log; \
+	done; exit $$status

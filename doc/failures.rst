@@ -201,3 +201,39 @@ Tester's step on a parked gate
 The word for observe and 4 mA followed the word for 10 uA, so the 10 pF tester load pulled vout down as the load stepped.
 The 10 uA leg was released at once while the 4 mA leg's ramp node needed 2.2 to 3.4 us to reach threshold, and vout fell 190 to 220 mV.
 The 10 uA leg now stays on beneath the higher levels, each upper leg's gate is lifted to the start of its ramp within 50 ns of its enable, and the system bench closes the switch in a word of its own and waits before the 4 mA word.
+
+Implant and wide-metal spacing in the first layout
+--------------------------------------------------
+
+The input pair's gate straps, one per unit, each had their own npc layer, and the gaps of 0.24 um between them broke npc.2 (0.27 um).
+Each row now carries one npc band on each side.
+The pass device's first vout and vin met3 plates stood 0.3 um apart, which wide met3 does not allow (m3.3d, 0.4 um).
+
+Plate capacitance of the MIM capacitors
+---------------------------------------
+
+Magic extracts 41 fF between a 22 um MIM's met4 top plate and its met3 bottom plate beyond the kit's capacitor model, so Cc1 and Cc2 came out 4% large on the extracted core.
+The capacitors are now 21.55 um a side, which gives 0.94 pF in the model and 0.98 pF with the extracted plate capacitance.
+
+Start-up slowed by the pair's well
+----------------------------------
+
+On the extracted core the start-up at ss_cold and 1.5 V took 20.29 us, then 20.09 us with the smaller capacitors, against 20 us.
+The output slews at the tail current over Cc1 and Cc2, and the drawn pair's n-well (tail to vss, 55 fF of the tail's 149 fF) must follow fb up at half the output's rate, which took 3% of the idle tail.
+A start-up boost was tried first: a pfet with its gate on vout that added 0.5 uA to the tail while vout was below about vtail - 0.55 V.
+It gained only 0.36 us at 1.5 V, where it opens only below 0.45 V of output, and at 1.8 and 1.95 V its extra current charged fold and tail before the sinks were awake, so that their discharge through the pair pulled fb to -0.19 V and the bench's check refused the run.
+The tail floor was then raised from 0.33 to 0.38 uA (the three floor units widened from 2 to 2.3 um), which gave 18.1 us and costs 1.4 degrees of the no-load margin at ff_hot (46.6 degrees).
+
+Sinks asleep while the tail wakes
+---------------------------------
+
+With the raised floor, the whole sign-off refused the start-up at tt at every supply and the system bench at tt, because fb went to -0.10 to -0.12 V, and the schematic core did the same (-0.119 V at tt and 1.5 V).
+During the supply ramp the sources' 3 pF of gate pulled vbp up with vin faster than the bench unit (0.17 uA) could pull it down, so the sources, both cascodes and the sinks stayed off until vin reached about 1.4 V.
+The low-threshold tail was on from about 0.6 V, and with no sink it charged fold and tail to 0.77 V.
+When the sinks woke, that charge ran through the pair in 0.3 us and pulled fb below ground through the pair's gate capacitance.
+Two remedies were tried on the way.
+A switch that held the floor off until vbcn woke removed the dip, but the 2.7 pF of tail gates then took 2.5 us to come down to their level from the floor alone, and the output stalled.
+A fixed 0.08 uA in the pmos cascode's bias diode woke the cascodes earlier but not the sources, and left -0.08 V.
+The bias now has a kick on vbp: while vin rises, 0.45 pF into a diode turns on a pull-down on vbp, and vbcn turns the kick off as soon as the bias is awake.
+The amplifier then wakes near 1 V, fold stays below 0.2 V at tt, and fb stays above -0.01 V at every corner.
+The kick alone does not shorten the start-up at ss_cold (20.4 us with the 0.33 uA floor), because the output still slews at the tail over Cc1 and Cc2, so the raised floor stays.

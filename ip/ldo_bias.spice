@@ -69,6 +69,16 @@ xn6g vbp vbnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.
 xn8 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp8 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* start-up kick on vbp
+* The sources' 3 pF of gate pull vbp up with a rising supply faster than the bench unit can
+* pull it down, so the sources, cascodes and sinks woke only near 1.4 V, after the lvt tail.
+* The tail then charged fold, and its discharge through the pair took fb below ground.
+* A copy of the tail's diode current lifts kick, which pulls vbp down, until vbcn is awake
+* and holds kick low. It costs 0.1 uA at no load.
+xpk kick vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnr kick vbcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * nmos cascode bias, a quarter of the cascode current
 * regular-vt diode against lvt cascodes; W/L 1.5 sets the sinks' vds to 0.15 V idle, 0.22 V at 4 mA
 xp5 vbcn vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
