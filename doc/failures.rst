@@ -231,9 +231,11 @@ With the raised floor, the whole sign-off refused the start-up at tt at every su
 During the supply ramp the sources' 3 pF of gate pulled vbp up with vin faster than the bench unit (0.17 uA) could pull it down, so the sources, both cascodes and the sinks stayed off until vin reached about 1.4 V.
 The low-threshold tail was on from about 0.6 V, and with no sink it charged fold and tail to 0.77 V.
 When the sinks woke, that charge ran through the pair in 0.3 us and pulled fb below ground through the pair's gate capacitance.
-Two remedies were tried on the way.
+Three remedies were tried on the way.
 A switch that held the floor off until vbcn woke removed the dip, but the 2.7 pF of tail gates then took 2.5 us to come down to their level from the floor alone, and the output stalled.
 A fixed 0.08 uA in the pmos cascode's bias diode woke the cascodes earlier but not the sources, and left -0.08 V.
-The bias now has a kick on vbp: while vin rises, 0.45 pF into a diode turns on a pull-down on vbp, and vbcn turns the kick off as soon as the bias is awake.
-The amplifier then wakes near 1 V, fold stays below 0.2 V at tt, and fb stays above -0.01 V at every corner.
-The kick alone does not shorten the start-up at ss_cold (20.4 us with the 0.33 uA floor), because the output still slews at the tail over Cc1 and Cc2, so the raised floor stays.
+A kick on vbp then woke the bias near 1 V: 0.45 pF from vin lifted the gate of a pull-down on vbp while the supply rose, and vbcn held it off once awake.
+It removed the dip, but the capacitor made the operating point fragile: one mismatch sample at ss_cold and 1.95 V in each of two runs of 30 samples never finished its power-up or its DC sweep (over 12 minutes against 5 s), with and without a diode on the gate.
+The kick is now static: a copy of the tail's diode current lifts the pull-down's gate, and vbcn holds it low once the bias is awake.
+It costs 0.1 uA at no load, all 180 regulation samples finish, and fb stays above -0.021 V in the start-up at every corner and supply.
+The kick alone does not shorten the start-up at ss_cold (20.4 us with the 0.33 uA floor and the capacitive kick), because the output still slews at the tail over Cc1 and Cc2, so the raised floor stays.

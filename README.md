@@ -39,48 +39,52 @@ An open or grounded test pin holds the logic in reset, with the sink off and the
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), from the sign-off run `signoff run signoff/bidlo.toml` that `make check` starts, whose table is left in build/signoff/bidlo/spec/table.md.
+The core (error amplifier, Cc1, Cc2, pass device and replica) is drawn by layout/ldo_core.py and extracted by the sign-off (Magic, capacitance only); the ladder, soft start, bias, output capacitor, test sink and observe switch are schematics with their estimated wire loads.
+Every figure below is from the sign-off run `signoff run signoff/bidlo.toml` that `make check` starts, with the core extracted, and its table is left in build/signoff/bidlo/spec/table.md.
 Each cell gives the worst value at that corner over the row's supplies, loads and observe settings.
 Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1998 |
-| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2026 | 1.2019 | 1.2040 |
-| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1903 | 1.1891 | 1.1920 |
-| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2095 | 1.2089 | 1.2108 |
-| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 17.97 | | |
-| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.4 | 49.0 | 48.5 |
-| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 57.5 | 52.0 | 52.3 |
-| Crossover at 4 mA, gate break / fb break (not a row) | | 80.8 / 13.2 MHz | 81.9 / 10.0 MHz | 70.2 / 14.6 MHz |
-| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 122.8 | 109.1 | 143.2 |
-| Settling to 3 mV | <= 4 us | 3.12 | 2.99 | 2.94 |
-| Overshoot on release | <= 150 mV | 42.7 | 39.7 | 47.4 |
-| PSRR at 1 kHz, 4 mA | >= 46 dB | 50.9 | 47.7 | 51.0 |
-| PSRR at 100 kHz, 4 mA | >= 26 dB | 45.1 | 43.0 | 45.8 |
-| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 28.0 | 24.8 | 29.4 |
-| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.6 | 19.5 | 15.1 |
-| Start-up peak | <= 1.3 V | 1.204 | 1.203 | 1.204 |
+| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2027 | 1.2020 | 1.2041 |
+| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1876 | 1.1867 | 1.1884 |
+| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2130 | 1.2127 | 1.2140 |
+| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 18.29 | | |
+| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.7 | 50.9 | 46.4 |
+| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 58.1 | 53.1 | 51.3 |
+| Crossover at 4 mA, gate break / fb break (not a row) | | 77.1 / 12.8 MHz | 78.1 / 9.8 MHz | 67.7 / 14.6 MHz |
+| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 125.5 | 110.8 | 144.8 |
+| Settling to 3 mV | <= 4 us | 3.33 | 3.26 | 3.10 |
+| Overshoot on release | <= 150 mV | 43.4 | 40.4 | 47.3 |
+| PSRR at 1 kHz, 4 mA | >= 46 dB | 50.8 | 47.8 | 51.1 |
+| PSRR at 100 kHz, 4 mA | >= 26 dB | 44.0 | 42.1 | 44.5 |
+| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 28.5 | 25.1 | 30.3 |
+| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.3 | 18.8 | 13.2 |
+| Start-up peak | <= 1.3 V | 1.206 | 1.204 | 1.207 |
 | Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
 | Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.788 | 0.838 | 0.782 |
 | Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.121 | 0.143 | 0.117 |
 | Observed output error, 10 pF tester load | <= 3 mV | < 0.001 | < 0.001 | < 0.001 |
-| Whole macro under the tester's sequence | <= 30 mV | 2.36 | 2.49 | 4.03 |
-| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 113.1 | 91.0 | 137.2 |
+| Whole macro under the tester's sequence | <= 30 mV | 2.63 | 3.06 | 4.09 |
+| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 115.3 | 92.1 | 138.8 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
+The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 46.4 degrees, ff_hot, no load, observe closed), and its layout fault fails LVS.
 Both stretch rows are met.
-The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold from 1 mA up, at ff_hot up to 100 uA and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at tt and ff_hot.
-The start-up row at ss_cold and 1.5 V has 0.5 us of margin.
-The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds) misses the plan's 2 mV budget, and the stability bench is not run under mismatch; both stand on the pending list.
-The Verilog-A model, the logic's own testbench and reset test, the logic's OpenROAD flow and the drawn core are not built yet, and signoff/pending lists them with every other open item.
-The design review table in doc/ gives the runs outside CI (crossings, 200-seed mismatch runs, small steps, the sink as the load) with their figures, and the design failures beside it record what failed on the way and why.
+The thinnest margins are the no-load phase margin at ff_hot (1.4 degrees), the undershoot at ff_hot (5.2 mV) and PSRR at 1 kHz at ss_cold (1.8 dB).
+The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at every corner.
+The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds, schematic) misses the plan's 2 mV budget, and the stability bench is not run under mismatch; both stand on the pending list.
+The Verilog-A model, the logic's own testbench and reset test and the logic's OpenROAD flow are not built yet, and signoff/pending lists them with every other open item.
+The design review table in doc/ gives the runs outside CI (the schematic beside the extracted core, crossings, 200-seed mismatch runs, small steps, the sink as the load) with their figures, and the design failures beside it record what failed on the way and why.
+
+![The drawn core, 80 um by 100 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), and the sink stack at the bottom](doc/layout_core.png)
 
 ![vout after a 200 uA step at 4 mA, schematic, from make smallstep](doc/ring_4ma.png)
 
 ## Getting started
 
-The project needs the tools of the machine image: ngspice 45, Icarus Verilog 13 with ngspice's d_cosim (ivlng), the SKY130 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command.
+The project needs the tools of the machine image: ngspice 45, Icarus Verilog 13 with ngspice's d_cosim (ivlng), Magic, netgen and KLayout (which the sign-off runs on the drawn core), the SKY130 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -93,7 +97,7 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
     bash .ci/setup && make check
 
 `make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked).
-The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset) and `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives).
+The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset) `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one) and `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE).
 
 ## Repository
 
@@ -102,9 +106,10 @@ The runs outside CI are `make review` (the first review's one-off runs), `make s
 | ip/ | one SPICE subcircuit a block, and the top `ldo` (ip/ldo.spice) |
 | rtl/ | the test logic |
 | sizing/ | gm/ID table builder, table reader and loop sizing script |
+| layout/ | the gdstk script of the core and its picture's renderer |
 | benches/ | one ngspice deck a bench |
 | measure/ | the benches' measurements, run as each bench's post |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | review/ | the configuration of the design review's one-off runs |
 | tests/ | pytest tests, own inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and pictures |
