@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic
+.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet
 
 all: tables rtl layout
 
@@ -122,3 +122,13 @@ schematic: all
 			> $(SCHEMATIC)/$$bench.log 2>&1 || status=1; \
 		grep '^row' $(SCHEMATIC)/$$bench.log; \
 	done; exit $$status
+
+# output noise at tt on the macro as signed off, once, outside the sign-off
+NOISE := $(BUILD)/review/noise
+
+noise: all
+	signoff sim review/datasheet.toml noise --corner tt --at iload=0,1e-3,4e-3 -j 3 --out $(NOISE)
+
+# the datasheet's generated tables (doc/figures/) and curves (doc/*.png), from the runs of make check and make noise
+datasheet:
+	$(PYTHON) -m measure.datasheet $(BUILD) doc

@@ -5,6 +5,7 @@ import numpy as np
 from .check import operating_check
 from .data import MeasureError, column, read_facts, read_wrdata, scale
 from .loop import margins, tian_loop_gain
+from .noise import noise as output_noise
 from .ring import ring
 from .signals import (
     at_log_frequency, crossings, first_crossing, highest, lowest, settling_time,
@@ -331,7 +332,13 @@ def offset(folder):
     ]
 
 
+def noise(folder):
+    checked_trace(folder, "op.dat", settled=True)
+    return output_noise(folder)
+
+
 BENCHES = {
+    "noise": noise,
     "regulation": regulation,
     "quiescent": quiescent,
     "stability": stability,

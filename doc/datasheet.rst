@@ -1,0 +1,159 @@
+Bidlo datasheet
+===============
+
+Bidlo is a capacitor-less low-dropout regulator for a remotely powered cortical implant, delivered as a hard macro on SKY130.
+It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V at 0 to 70 C, with a 100 pF output capacitor inside the macro and none outside.
+A folded-cascode error amplifier drives a 960 um PMOS pass device, and the loop uses symmetric single-ended cascode compensation: Cc1 on the amplifier's NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
+The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow at no load and fast at full load, and the quiescent current stays near 18 uA.
+A test sink and an observe switch, set by a 4-bit word that a production tester clocks in, step the load and bring the output to a test pin.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Use
+   * - vin
+     - supply
+     - rectified supply, 1.5 to 1.95 V
+   * - vss
+     - ground
+     -
+   * - vout
+     - output
+     - 1.2 V, 0 to 4 mA; the 100 pF output capacitor is inside
+   * - vref
+     - input
+     - 0.6 V reference, a gate input
+   * - ibias
+     - input
+     - 1 uA bias current, sunk by the macro
+   * - tst_rst_n
+     - input
+     - test logic reset, active low, pulled down inside
+   * - tst_clk
+     - input
+     - tester clock, up to 10 MHz, pulled down inside
+   * - tst_din
+     - input
+     - serial word, msb first, sampled on the rising edge of tst_clk, pulled down inside
+   * - tst_load
+     - input
+     - low: shift; high: the first rising edge applies the word; pulled down inside
+   * - tst_out
+     - output
+     - vout through the observe switch, for a 10 pF tester load
+
+An open or grounded test pin holds the test logic in reset, with the sink off and the switch open.
+
+Test word
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bits
+     - Meaning
+   * - [1:0]
+     - sink level: 00 off, 01 10 uA, 10 1 mA, 11 4 mA; the 10 uA leg stays on beneath 1 mA and 4 mA
+   * - [2]
+     - strobe: each further rising edge of tst_clk in the load phase toggles the sink between 10 uA and the selected level
+   * - [3]
+     - observe: closes the switch from vout to tst_out
+
+The tester procedure gives the protocol, the timing and the limits for production test.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Notes
+   * - supply vin
+     - 1.5 to 1.95 V
+     - rectified, 0 to full supply ramp in 10 us or slower
+   * - load
+     - 0 to 4 mA
+     - stable over the whole range with no external capacitor
+   * - temperature
+     - 0 to 70 C
+     -
+   * - reference vref
+     - 0.6 V
+     - the benches drive it through 10 kOhm
+   * - bias ibias
+     - 1 uA
+     -
+   * - tester clock
+     - up to 10 MHz
+     -
+
+Performance
+-----------
+
+Every figure below comes from a run that ``make check`` (the sign-off, ``signoff run signoff/bidlo.toml`` and ``signoff run signoff/ldo_core.toml``) or ``make noise`` repeats, and ``make datasheet`` writes the tables and curves from those runs.
+The core (error amplifier, Cc1, Cc2, pass device and replica) is simulated from its extracted layout, with wiring capacitance, and the ladder, soft start, bias, output capacitor, test sink and observe switch from their schematics with estimated wire loads.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
+Each cell is the worst value at that corner over the row's supplies, loads and observe settings, and the last column says what the figure is taken from.
+
+.. include:: figures/spec.rst
+
+The drawn core, checked alone with the blocks around it as schematics:
+
+.. include:: figures/core.rst
+
+Regulation
+----------
+
+Load and line regulation are read from the DC load sweeps of the regulation bench.
+
+.. include:: figures/regulation.rst
+
+.. image:: regulation.png
+
+Noise
+-----
+
+The output noise is from ``.noise`` at tt and 1.8 V (``make noise``), with the reference's own source resistance left silent, so it is the macro's own noise.
+The kit's poly resistors are a linear head at each end and a behavioural body, and ngspice gives the body no noise.
+The thermal noise of the bodies of the ladder and of the soft start is therefore added from each resistor's head noise, scaled by its body-to-head resistance ratio, because a resistor's head and body carry one current and see one transfer to the output.
+The ladder's ratio is read from the operating point, and the soft start's is scaled from the ladder's sheet resistance by the kit's formula.
+The two res_high_po resistors of the bias are left as simulated (heads only), because their noise reaches the output only through the amplifier's bias currents.
+The rest of the noise is the amplifier's, whose devices run at tens of nanoamperes to tens of microamperes.
+
+.. include:: figures/noise.rst
+
+Curves
+------
+
+.. image:: loadstep.png
+
+.. image:: psrr.png
+
+.. image:: loopgain.png
+
+.. image:: margin.png
+
+.. image:: startup.png
+
+The loop gain is broken at the pass gate by Tian's method, and the phase margin is the worse of the breaks at the pass gate and at fb.
+
+Layout
+------
+
+The core is drawn by layout/ldo_core.py and is 80 um by 100 um.
+The pass device runs across the top, with its replica finger in the middle of the array.
+Below it are the PMOS sources, cascodes and tail in one n-well, then the input pair in a well of its own on the tail, with Cc2 on its left and Cc1 on its right, and the NMOS sinks and cascodes at the bottom.
+The pair is a common-centroid array of ten units a side in two rows, the sinks and sources are interdigitated in two rows with end dummies, and the cascodes are paired.
+The pins drive (the amplifier's output) and gate (the pass device's gate) are 1 um apart below the pass device, and the level above joins them.
+
+.. image:: layout_core.png

@@ -1,0 +1,288 @@
+"""Writes the datasheet's generated tables and curves from the sign-off's runs.
+
+    python3 -m measure.datasheet BUILD doc
+
+BUILD holds signoff/bidlo and signoff/ldo_core (`make check`) and review/noise (`make noise`).
+"""
+import csv
+import json
+import pathlib
+import sys
+import tomllib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from .benches import LOOP_BREAKS, PROBE_READINGS
+from .data import MeasureError, column, read_wrdata, scale
+from .loop import margins, tian_loop_gain
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+SOURCES = {
+    "model": "model against the extracted core",
+    "logic": "RTL in Icarus",
+    "flow": "OpenROAD flow on sky130hd",
+}
+
+
+def spec_rows(root):
+    """Every [[spec]] row of signoff/bidlo.toml and the files it includes, in order."""
+    rows = []
+
+    def read(path):
+        data = tomllib.loads((root / path).read_text())
+        include = data.get("include")
+        for name in [include] if isinstance(include, str) else include or []:
+            read(name)
+        rows.extend(data.get("spec", []))
+
+    read("signoff/bidlo.toml")
+    return rows
+
+
+def read_values(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing; run make check first")
+    values = {}
+    for record in csv.DictReader(path.open()):
+        if record["value"] == "":
+            continue
+        corner = record["where"].split()[0]
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return values
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def worst(row, numbers):
+    # a row with only a lower bound is worst at its least value
+    return min(numbers) if "min" in row and "max" not in row else max(numbers)
+
+
+def number(value):
+    if value == 0 or 1e-2 <= abs(value) < 1e5:
+        return f"{value:.5g}"
+    return f"{value:.2e}"
+
+
+def rst_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def spec_table(root, build):
+    values = read_values(build / "signoff/bidlo/spec/values.csv")
+    rows = []
+    for row in spec_rows(root):
+        bench = row["figure"].split(".")[0]
+        found = values.get(row["name"], {})
+        cells = [worst(row, found[c]) if c in found else None for c in CORNERS]
+        text = ["" if v is None else number(v) for v in cells]
+        if all(v is None for v in cells):
+            text = ["not measured"] + [""] * (len(CORNERS) - 1)
+        source = SOURCES.get(bench, "extracted core")
+        label = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
+        rows.append([label, limit_text(row)] + text + [source])
+    return rst_table(["Row", "Limit", "tt", "ss_cold", "ff_hot", "From"], rows, [34, 14, 10, 10, 10, 22])
+
+
+def regulation_table(build):
+    """Load and line regulation from the regulation bench's DC sweeps."""
+    folder = build / "signoff/bidlo/spec/regulation"
+    rows = []
+    for corner in CORNERS:
+        sweeps = {}
+        for vdd in ("1.5", "1.95"):
+            trace = read_wrdata(folder / f"{corner}_vdd_{vdd}" / "regulation.dat")
+            load = next(iter(trace.values()))
+            sweeps[vdd] = (load, column(trace, "v(vout)", "regulation.dat"))
+        load, vout = sweeps["1.5"]
+        load_mv_ma = (vout[np.argmin(load)] - vout[np.argmax(load)]) * 1e3 / (load.max() * 1e3)
+        lines = [abs(sweeps["1.95"][1][np.argmin(np.abs(sweeps["1.95"][0] - at))]
+                     - sweeps["1.5"][1][np.argmin(np.abs(sweeps["1.5"][0] - at))]) / 0.45 * 1e3
+                 for at in (0.0, 4e-3)]
+        rows.append([corner, f"{load_mv_ma:.3f}", f"{max(lines):.2f}"])
+    return rst_table(["Corner", "Load regulation, 0 to 4 mA at 1.5 V (mV/mA)",
+                      "Line regulation, 1.5 to 1.95 V, worst of 0 and 4 mA (mV/V)"], rows, [20, 40, 40])
+
+
+def noise_table(build):
+    folders = sorted((build / "review/noise/spec/noise").glob("tt_iload_*"),
+                     key=lambda f: float(f.name.split("_iload_")[1]))
+    if not folders:
+        raise MeasureError(f"{build}/review/noise: no runs; run make noise first")
+    names = [("density_1k_nv", "density at 1 kHz (nV/rtHz)"), ("density_10k_nv", "density at 10 kHz (nV/rtHz)"),
+             ("density_100k_nv", "density at 100 kHz (nV/rtHz)"), ("rms_100k_uv", "10 Hz to 100 kHz (uV rms)"),
+             ("rms_1meg_uv", "10 Hz to 1 MHz (uV rms)"),
+             ("rms_100k_simulated_uv", "10 Hz to 100 kHz without the poly bodies (uV rms)"),
+             ("poly_share_1k_pct", "poly bodies' share of the power at 1 kHz (%)")]
+    raw = {}
+    for folder in folders:
+        for line in (folder / "post.log").read_text().splitlines():
+            key, _, value = line.partition(" = ")
+            if value:
+                raw[(key.strip(), folder.name)] = float(value)
+    wheres = [f.name for f in folders]
+    missing = [name for name, _ in names for w in wheres if (name, w) not in raw]
+    if missing:
+        raise MeasureError(f"review/noise: no figure {missing[0]}")
+    header = ["Figure"] + [f"{float(w.split('_iload_')[1]) * 1e3:g} mA" for w in wheres]
+    rows = [[label] + [number(raw[(name, w)]) for w in wheres] for name, label in names]
+    return rst_table(header, rows, [46] + [18] * len(wheres))
+
+
+def core_table(build):
+    values = read_values(build / "signoff/ldo_core/spec/values.csv")
+    found = values.get("core_phase_margin", {})
+    cells = [number(min(found[c])) if c in found else "" for c in CORNERS]
+    report = build / "signoff/ldo_core/report.json"
+    if not report.is_file():
+        raise MeasureError(f"{report}: missing; run make check first")
+    figures = json.loads(report.read_text()).get("figures", {})
+    try:
+        area, wiring = figures["ldo_core.area_um2"], figures["ldo_core.wiring_fF"]
+    except KeyError as error:
+        raise MeasureError(f"{report}: no figure {error}")
+    rows = [["phase margin with the core drawn and extracted, 0, 10 uA and 4 mA (deg)", ">= 45"] + cells,
+            ["area of the drawn core (um2)", ""] + [number(area), "", ""],
+            ["extracted wiring capacitance, all nets (fF)", ""] + [number(wiring), "", ""]]
+    return rst_table(["Figure", "Limit", "tt", "ss_cold", "ff_hot"], rows, [46, 14, 12, 12, 12])
+
+
+def figure(title):
+    fig, axes = plt.subplots(figsize=(6, 3.4), dpi=90)
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    return fig, axes
+
+
+def save(fig, path, run):
+    fig.text(0.01, 0.01, f"extracted core, {run}", fontsize=6, color="0.4")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plots(build, out):
+    spec = build / "signoff/bidlo/spec"
+    run = "signoff run signoff/bidlo.toml"
+
+    fig, axes = figure("load step 10 uA to 4 mA and back, 1 us edges")
+    for corner in CORNERS:
+        trace = read_wrdata(spec / "loadstep" / corner / "loadstep.dat")
+        time = scale(trace, "time", "loadstep.dat")
+        axes.plot(time * 1e6, column(trace, "v(vout)", "loadstep.dat"), color=COLOURS[corner], lw=1, label=corner)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("vout (V)")
+    axes.legend(fontsize=7)
+    save(fig, out / "loadstep.png", run)
+
+    fig, axes = figure("supply rejection at 4 mA")
+    for corner in CORNERS:
+        trace = read_wrdata(spec / "psrr" / f"{corner}_iload_0.004" / "psrr.dat")
+        frequency = scale(trace, "frequency", "psrr.dat")
+        axes.semilogx(frequency, -20 * np.log10(column(trace, "gain", "psrr.dat")), color=COLOURS[corner], lw=1,
+                      label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.legend(fontsize=7)
+    save(fig, out / "psrr.png", run)
+
+    fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
+    magnitude.set_title("loop gain broken at the pass gate, tt, observe open", fontsize=9)
+    for load, colour in (("0", "tab:blue"), ("1e-05", "tab:green"), ("0.004", "tab:red")):
+        trace = read_wrdata(spec / "stability" / f"tt_iload_{load}_observe_0" / "stability.dat")
+        frequency = scale(trace, "frequency", "stability.dat")
+        gain = tian_loop_gain(*(column(trace, f"gate_{r}_re", "stability.dat")
+                                + 1j * column(trace, f"gate_{r}_im", "stability.dat") for r in PROBE_READINGS))
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, lw=1, label=f"{float(load) * 1e3:g} mA")
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=colour, lw=1)
+    magnitude.set_ylabel("gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.legend(fontsize=7)
+    for axes in (magnitude, phase):
+        axes.grid(alpha=0.3)
+    save(fig, out / "loopgain.png", run)
+
+    fig, axes = figure("phase margin against load, worse of both breaks and both observe settings")
+    for corner in CORNERS:
+        points = {}
+        for folder in sorted((spec / "stability").glob(f"{corner}_iload_*_observe_*")):
+            load = float(folder.name.split("_iload_")[1].split("_observe_")[0])
+            trace = read_wrdata(folder / "stability.dat")
+            frequency = scale(trace, "frequency", "stability.dat")
+            pm = min(margins(frequency, tian_loop_gain(*(column(trace, f"{b}_{r}_re", "stability.dat")
+                                                          + 1j * column(trace, f"{b}_{r}_im", "stability.dat")
+                                                          for r in PROBE_READINGS)))[0] for b in LOOP_BREAKS)
+            points[load] = min(pm, points.get(load, pm))
+        loads = sorted(points)
+        axes.semilogx([max(x, 1e-6) * 1e3 for x in loads], [points[x] for x in loads], "o-", color=COLOURS[corner],
+                      lw=1, ms=3, label=corner)
+    axes.axhline(45, color="0.5", lw=0.8, ls="--")
+    axes.set_xlabel("load (mA, no load drawn at 1 uA)")
+    axes.set_ylabel("phase margin (deg)")
+    axes.legend(fontsize=7)
+    save(fig, out / "margin.png", run)
+
+    fig, axes = figure("start-up, supply 0 to 1.8 V in 10 us, no load")
+    for corner in CORNERS:
+        trace = read_wrdata(spec / "startup" / f"{corner}_vdd_1.8" / "startup.dat")
+        time = scale(trace, "time", "startup.dat")
+        axes.plot(time * 1e6, column(trace, "v(vout)", "startup.dat"), color=COLOURS[corner], lw=1, label=corner)
+    axes.plot(time * 1e6, column(trace, "v(vin)", "startup.dat"), color="0.6", lw=0.8, label="vin")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("voltage (V)")
+    axes.legend(fontsize=7)
+    save(fig, out / "startup.png", run)
+
+    fig, axes = figure("output against load at 1.5 and 1.95 V")
+    for corner in CORNERS:
+        for vdd, style in (("1.5", "-"), ("1.95", "--")):
+            trace = read_wrdata(spec / "regulation" / f"{corner}_vdd_{vdd}" / "regulation.dat")
+            load = next(iter(trace.values()))
+            axes.plot(load * 1e3, column(trace, "v(vout)", "regulation.dat"), style, color=COLOURS[corner], lw=1,
+                      label=f"{corner}, {vdd} V")
+    axes.set_xlabel("load (mA)")
+    axes.set_ylabel("vout (V)")
+    axes.legend(fontsize=6, ncol=2)
+    save(fig, out / "regulation.png", run)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m measure.datasheet BUILD DOC", file=sys.stderr)
+        return 2
+    build, out = pathlib.Path(argv[0]), pathlib.Path(argv[1])
+    root = pathlib.Path(__file__).resolve().parent.parent
+    try:
+        tables = {"spec": spec_table(root, build), "core": core_table(build),
+                  "regulation": regulation_table(build), "noise": noise_table(build)}
+        (out / "figures").mkdir(exist_ok=True)
+        for name, table in tables.items():
+            note = ["..", "   Generated by measure/datasheet.py from the runs of make check and make noise.", ""]
+            (out / "figures" / f"{name}.rst").write_text("\n".join(note) + "\n" + table)
+        plots(build, out)
+    except MeasureError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
