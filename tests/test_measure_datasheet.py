@@ -49,3 +49,31 @@ def test_regulation_missing_sweep_fails(tmp_path):
 def test_spec_table_without_a_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         spec_table(tmp_path, tmp_path)
+
+
+def write_system(folder, tau, close=5e-6):
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 30e-6, 3001)
+    enable = np.where(time >= close, 1.8, 0.0)
+    vout = np.full_like(time, 1.2)
+    # tst_out starts 100 mV low and closes in on vout with time constant tau
+    tst_out = np.where(time < close, 1.1, 1.2 - 0.1 * np.exp(-(time - close) / tau))
+    lines = [" time v(vin) v(vout) v(tst_out) v(xdut.obs_en)"]
+    lines += [f" {t:.9e} 1.8 {v:.9e} {o:.9e} {e:.3f}" for t, v, o, e in zip(time, vout, tst_out, enable)]
+    (folder / "system.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_observe_settling_known_time_constant(tmp_path):
+    from measure.datasheet import observe_settling
+    write_system(tmp_path / "a", tau=0.5e-6)
+    write_system(tmp_path / "b", tau=1e-6)
+    # 100 mV to 1 mV takes tau ln(100)
+    assert observe_settling(tmp_path / "a") == pytest.approx(0.5e-6 * np.log(100), rel=0.02)
+    assert observe_settling(tmp_path / "b") == pytest.approx(1e-6 * np.log(100), rel=0.02)
+
+
+def test_observe_never_enabled_fails(tmp_path):
+    from measure.datasheet import observe_settling
+    write_system(tmp_path / "a", tau=0.5e-6, close=40e-6)
+    with pytest.raises(MeasureError):
+        observe_settling(tmp_path / "a")

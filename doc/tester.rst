@@ -1,0 +1,117 @@
+Bidlo tester procedure
+======================
+
+A production tester checks Bidlo through its supply, its reference and bias inputs and four test pins.
+It loads a 4-bit word into the macro's test logic, which switches an on-chip load sink of 10 uA, 1 mA or 4 mA and closes a switch from the output to tst_out.
+The tester then reads the output on tst_out and the supply current on vin, and steps the load with the sink.
+
+Pins and levels
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Pin
+     - Tester connection
+   * - vin
+     - supply, 1.8 V for the tests below, with a current meter
+   * - vss
+     - ground
+   * - vref
+     - 0.6 V through 10 kOhm or less
+   * - ibias
+     - 1 uA into the macro
+   * - tst_rst_n, tst_clk, tst_din, tst_load
+     - logic drivers between 0 V and vin, through at most 1 kOhm
+   * - tst_out
+     - voltmeter or digitiser, 10 pF of load at most
+   * - vout
+     - not contacted in production; the sink is the load
+
+The test logic runs from vin.
+Each test input has a pull-down of under 7 uA at a high pin, so a 1 kOhm driver loses under 7 mV, and an open or grounded pin holds the logic in reset with the sink off and the switch open.
+
+Serial protocol
+---------------
+
+While tst_load is low, each rising edge of tst_clk shifts tst_din into a 4-bit register, most significant bit first.
+The first rising edge with tst_load high copies the register to the word, which acts at once.
+The tester changes tst_din and tst_load on the falling edge of tst_clk, half a period away from the sampling edge.
+tst_clk runs at up to 10 MHz, and tst_rst_n low clears the register, the word and the strobe at any time.
+
+::
+
+   tst_rst_n  ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   tst_clk    _______/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\______________
+   tst_din    ______X b3 X b2  X b1  X b0  X___________________
+   tst_load   ___________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   word                                    ^ applied here
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bits
+     - Meaning
+   * - [1:0]
+     - sink level: 00 off, 01 10 uA, 10 1 mA, 11 4 mA; the 10 uA leg stays on beneath 1 mA and 4 mA
+   * - [2]
+     - strobe: the edge that applies the word sets the sink to 10 uA, and each further rising edge of tst_clk with tst_load high toggles it between 10 uA and the selected level, the first of them stepping up
+   * - [3]
+     - observe: closes the switch from vout to tst_out
+
+Each upper sink leg ramps over 0.8 us (10 to 90%) from its enable, close to the 1 us edge of the specification's load step.
+
+Figures the procedure rests on
+------------------------------
+
+The table is generated from the sign-off's runs with the core extracted (``make check``, then ``make datasheet``); the datasheet gives every row of the specification.
+
+.. include:: figures/tester.rst
+
+Sequence
+--------
+
+1. Power. Apply vin at 1.8 V, vref and ibias, with tst_rst_n low, and wait 25 us (start-up settles within 20 us at every corner).
+2. Quiescent current. With the logic in reset (sink off, switch open), read the vin current.
+3. Release tst_rst_n, load the word 1001 (observe, 10 uA) and wait 10 us. The output settles at 10 uA, and tst_out follows vout within 1 mV in under 0.2 us of the switch closing.
+4. DC output. Read tst_out.
+5. Load step. Load the word 1111 (observe, strobe, 4 mA), which leaves the sink at 10 uA. Then give further rising edges of tst_clk with tst_load high, at most one each 10 us, so that the output settles (within 4 us at every corner) between steps. Each odd edge steps the sink up to 4 mA and each even edge back to 10 uA. Capture tst_out from 1 us before each edge to 8 us after it.
+6. Sink current. With the sink held at 4 mA (the word 1011), read the vin current and subtract the reading of step 3.
+7. End. Load the word 0000, or take tst_rst_n low.
+
+Without the strobe, the word 1011 after the word 1001 steps the load once, which is the sequence of the sign-off's system bench.
+
+Limits
+------
+
+Production test runs at one temperature, so each limit is the specification's limit tightened by the worst difference between tt and the other corners in the figures above or in the datasheet.
+The output limits allow for the observe path's error, which is under 0.001 mV at DC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Test
+     - Specification
+     - Test limit at 27 C, 1.8 V
+     - Guard band
+   * - quiescent current, step 2
+     - <= 30 uA
+     - <= 28.5 uA
+     - the largest rise over tt, 1.32 uA, among the crossings of process, supply and temperature (design review table, section Crossings)
+   * - DC output at 10 uA, step 4
+     - 1.17 to 1.23 V
+     - 1.172 to 1.228 V
+     - 2 mV, from the output's largest shift between tt and another corner at 1.5 to 1.95 V (1.4 mV)
+   * - undershoot of each step up, step 5
+     - <= 150 mV
+     - <= 126 mV
+     - the tester's step reads 23.5 mV more undershoot at ff_hot than at tt
+   * - sink current at 4 mA, step 6
+     - 3.2 to 4.8 mA
+     - 3.48 to 4.63 mA
+     - the sink's shift from tt of 0.28 mA down at ss_cold and 0.17 mA up at ff_hot
+
+A part that fails a test limit is rejected, and the limits are recomputed from the figures whenever the datasheet's figures change.
