@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet
+.PHONY: all tables loop rtl logic layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch
 
 all: tables rtl layout
 
@@ -20,6 +20,10 @@ rtl: $(BUILD)/rtl/ldo_test_logic.vvp
 $(BUILD)/rtl/ldo_test_logic.vvp: $(wildcard rtl/*.sv)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s ldo_test_logic -o $@ $^
+
+# the logic's testbench and reset test, as the sign-off's logic bench runs them
+logic:
+	$(PYTHON) tb/run.py $(BUILD)/logic
 
 # the drawn core; the picture in doc/ is drawn by KLayout's own Python
 layout: $(BUILD)/layout/ldo_core.gds
@@ -132,3 +136,8 @@ noise: all
 # the datasheet's generated tables (doc/figures/) and curves (doc/*.png), from the runs of make check and make noise
 datasheet:
 	$(PYTHON) -m measure.datasheet $(BUILD) doc
+
+# phase margin under mismatch where the replica sets the tail (ff_hot, no load and 10 uA), once, outside the sign-off
+stability-mismatch: all
+	signoff sim signoff/bidlo.toml stability --samples 30 --corner ff_hot --at iload=0,1e-5 --at observe=0,1 -j 4 \
+		--out $(BUILD)/review/stability_mismatch

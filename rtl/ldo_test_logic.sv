@@ -14,6 +14,8 @@ module ldo_test_logic (
     logic [3:0] shift;
     logic [3:0] word;
     logic       loaded;
+    logic       upper;
+    logic [1:0] level;
 
     // serial input, msb first
     always_ff @(posedge tst_clk or negedge tst_rst_n) begin
@@ -23,29 +25,41 @@ module ldo_test_logic (
             shift <= {shift[2:0], tst_din};
     end
 
-    // word and decoded enables
-    // the word is taken on the first edge with tst_load high only, so that
-    // later edges in the same load phase are free for the strobe
+    // word, taken on the first edge with tst_load high only
     always_ff @(posedge tst_clk or negedge tst_rst_n) begin
         if (!tst_rst_n) begin
-            word     <= 4'b0000;
-            loaded   <= 1'b0;
-            sink_10u <= 1'b0;
-            sink_1m  <= 1'b0;
-            sink_4m  <= 1'b0;
-            obs_en   <= 1'b0;
+            word   <= 4'b0000;
+            loaded <= 1'b0;
         end else if (!tst_load) begin
             loaded <= 1'b0;
         end else if (!loaded) begin
-            word     <= shift;
-            loaded   <= 1'b1;
-            // the 10 uA leg stays on beneath 1 mA and 4 mA, whose ramps start
-            // from its reference
-            sink_10u <= (shift[1:0] != 2'b00);
-            sink_1m  <= (shift[1:0] == 2'b10);
-            sink_4m  <= (shift[1:0] == 2'b11);
-            obs_en   <= shift[3];
+            word   <= shift;
+            loaded <= 1'b1;
         end
     end
+
+    // strobe phase
+    // With strobe set, the edge that takes the word leaves the sink at 10 uA, so the
+    // tester settles there first. Each further edge of the load phase toggles between
+    // 10 uA and the selected level, the second one stepping up. An off level toggles
+    // between 10 uA and off, and a 10 uA level stays put. The sink holds its step
+    // once tst_load falls.
+    always_ff @(posedge tst_clk or negedge tst_rst_n) begin
+        if (!tst_rst_n)
+            upper <= 1'b0;
+        else if (tst_load && !loaded)
+            upper <= 1'b0;
+        else if (tst_load && word[2])
+            upper <= !upper;
+    end
+
+    // sink level and enables
+    // the 10 uA leg stays on beneath 1 mA and 4 mA, whose ramps start from its
+    // reference
+    assign level    = (word[2] && !upper) ? 2'b01 : word[1:0];
+    assign sink_10u = (level != 2'b00);
+    assign sink_1m  = (level == 2'b10);
+    assign sink_4m  = (level == 2'b11);
+    assign obs_en   = word[3];
 
 endmodule
