@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl logic layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch
+.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch
 
 all: tables rtl layout
 
@@ -24,6 +24,10 @@ $(BUILD)/rtl/ldo_test_logic.vvp: $(wildcard rtl/*.sv)
 # the logic's testbench and reset test, as the sign-off's logic bench runs them
 logic:
 	$(PYTHON) tb/run.py $(BUILD)/logic
+
+# the logic through the stock OpenROAD flow, as the sign-off's flow bench runs it
+flow:
+	$(PYTHON) flow/run.py --work $(BUILD)/flow
 
 # the drawn core; the picture in doc/ is drawn by KLayout's own Python
 layout: $(BUILD)/layout/ldo_core.gds

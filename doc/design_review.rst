@@ -52,7 +52,7 @@ The runs are named as follows.
      - An input offset sigma of 2.5 mV gives 15 mV at the output at 3 sigma, and with the worst of 30 seeds near 3.3 sigma the error budget reached 26.8 of 30 mV.
      - minor
      - Input pair of 100 um2 a device (pfet_01v8_lvt 200/0.5), sinks of 270 um2 and sources of 160 um2 a side.
-     - Mismatch (benches/offset.sp, v(fb) - v(vref_int), 30 seeds, each corner at its own supply): input sigma 2.86, 3.03 and 2.69 mV at no load and 1.82, 1.89 and 1.78 mV at 4 mA (tt, ss_cold, ff_hot). The 2 mV budget is missed at no load and stands on the pending list (see R19). CI: vout_low_mismatch 1.1891 V and vout_high_mismatch 1.2108 V over 30 seeds at every corner. Mismatch, 200 seeds a corner at 1.5 and 1.95 V: 1.1847 to 1.2166 V, sigma 3.6 to 5.0 mV.
+     - Mismatch (benches/offset.sp, v(fb) - v(vref_int), 30 seeds, each corner at its own supply): input sigma 2.86, 3.03 and 2.69 mV at no load and 1.82, 1.89 and 1.78 mV at 4 mA (tt, ss_cold, ff_hot). The 2 mV budget is missed at no load (see R19). CI: vout_low_mismatch 1.1867 V and vout_high_mismatch 1.2140 V over 30 seeds at every corner, core extracted. Mismatch, 200 seeds a corner at 1.5 and 1.95 V: 1.1847 to 1.2166 V, sigma 3.6 to 5.0 mV.
    * - R7
      - A pass device that leaks 1 uA at vsg 0.1 V sits at vsg near 0.13 V at no load, ff_hot and 1.95 V, which takes the amplifier's PMOS sources out of saturation.
      - minor
@@ -87,7 +87,7 @@ The runs are named as follows.
      - At no load the replica, a 1.2 um by 0.18 um finger in weak inversion, sets about half of the tail at ff_hot. Its threshold sigma of 12.6 mV scales the replica current by 1.34 a sigma, and a 2-sigma strong replica takes the no-load margin at ff_hot from 48.5 to about 41.6 degrees (hand estimate on the script's model).
      - major
      - Tried twice: a 1:200 replica (4.8 um) and a 1:400 replica (2.4 um), with the mirror gains scaled to keep the bias at 4 mA. Both cured the no-load spread but lost the replica's extra share at light load, and the undershoot at ff_hot rose to 165 and 157 mV. The 1:800 replica stays.
-     - Open, on the pending list (replica_mismatch_margin). The stability bench is not run under mismatch. Test: the stability bench at ff_hot, 0 and 10 uA, with 30 seeds.
+     - ``make stability-mismatch`` (30 seeds at ff_hot, no load and 10 uA, observe open and closed, core extracted): worst phase margin 43.0 degrees against 46.4 nominal, and 10 of 112 cases below 45 degrees. In 2 of 30 seeds the loop broken at fb starts at -180 degrees, because the replica bias loop alone is positive feedback there, and the outer loop holds it (the gate break reads 43.7 to 47 degrees in those seeds). A third attempt, a 12 uA bleed, gained 1.5 degrees nominal for 4 uA of quiescent current, past the 20 uA stretch row, and was not kept. Out of reach after three attempts, on the pending list (replica_mismatch_margin).
    * - R14
      - Start-up at ss_cold and 1.5 V settles at 19.5 us against 20 us, because the amplifier wakes only once vin is near 1.5 V and the output then rises at the tail floor over Cc1 + Cc2 (0.14 V/us).
      - major
@@ -116,8 +116,8 @@ The runs are named as follows.
    * - R19
      - Input offset sigma at no load is 3.0 to 3.5 mV by hand, because the sinks and sources carry 5 to 6 times the pair's current there.
      - minor
-     - None in this revision.
-     - Mismatch as in R6 (2.7 to 3.0 mV from 30 seeds). Open, on the pending list (amplifier_offset_noload).
+     - None. The 2 mV budget was the plan's share of the output error, and the specification's output rows under mismatch, which CI runs with 30 seeds at every corner and at both supply ends, hold with 16.7 mV to spare.
+     - Mismatch as in R6 (2.7 to 3.0 mV from 30 seeds, schematic). CI: vout_low_mismatch 1.1867 V and vout_high_mismatch 1.2140 V at worst (core extracted). Closed with the plan's budget missed.
    * - R20
      - sizing/loop.py caps the pass device's gm/ID at 13 to 17 below 400 uA, where the tables end, and reads the no-load margins 2.5 to 7 degrees high.
      - minor
