@@ -33,7 +33,8 @@ A production tester steps an on-chip load sink and observes the output through a
 | tst_load | input | low: shift; high: the first rising edge applies the word; pulled down inside |
 | tst_out | output | vout through the observe switch, for a 10 pF tester load |
 
-The word's bits are [1:0] sink level (00 off, 01 10 uA, 10 1 mA, 11 4 mA), [2] strobe (not acted on yet) and [3] observe.
+The word's bits are [1:0] sink level (00 off, 01 10 uA, 10 1 mA, 11 4 mA), [2] strobe and [3] observe.
+With the strobe set, the edge that applies the word leaves the sink at 10 uA, and each further rising edge of tst_clk with tst_load high toggles it between 10 uA and the selected level, so the tester sets the step rate by its clock.
 The 10 uA leg stays on beneath the 1 mA and 4 mA levels, and each upper leg ramps over 0.8 us (10 to 90%) from its enable.
 An open or grounded test pin holds the logic in reset, with the sink off and the switch open.
 
@@ -74,8 +75,10 @@ The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (K
 Both stretch rows are met.
 The thinnest margins are the no-load phase margin at ff_hot (1.4 degrees), the undershoot at ff_hot (5.2 mV) and PSRR at 1 kHz at ss_cold (1.8 dB).
 The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at every corner.
-The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds, schematic) misses the plan's 2 mV budget, and the stability bench is not run under mismatch; both stand on the pending list.
-The Verilog-A model, the logic's own testbench and reset test and the logic's OpenROAD flow are not built yet, and signoff/pending lists them with every other open item.
+Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
+The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds, schematic) misses the plan's 2 mV budget, while the output rows under mismatch hold.
+The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item.
+The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
 The design review table in doc/ gives the runs outside CI (the schematic beside the extracted core, crossings, 200-seed mismatch runs, small steps, the sink as the load) with their figures, and the design failures beside it record what failed on the way and why.
 
 ![The drawn core, 80 um by 100 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), and the sink stack at the bottom](doc/layout_core.png)
@@ -97,7 +100,8 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
     bash .ci/setup && make check
 
 `make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked).
-The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset) `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one) and `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE).
+The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check` and `make noise`).
+`make logic` and `make flow` run the logic's testbench and its OpenROAD flow as the sign-off does.
 
 ## Repository
 
@@ -105,6 +109,8 @@ The runs outside CI are `make review` (the first review's one-off runs), `make s
 |---|---|
 | ip/ | one SPICE subcircuit a block, and the top `ldo` (ip/ldo.spice) |
 | rtl/ | the test logic |
+| tb/ | the test logic's self-checking testbench and reset test |
+| flow/ | the OpenROAD flow script of the test logic, its configuration and SDC |
 | sizing/ | gm/ID table builder, table reader and loop sizing script |
 | layout/ | the gdstk script of the core and its picture's renderer |
 | benches/ | one ngspice deck a bench |
@@ -112,4 +118,4 @@ The runs outside CI are `make review` (the first review's one-off runs), `make s
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | review/ | the configuration of the design review's one-off runs |
 | tests/ | pytest tests, own inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design failures and pictures |
+| doc/ | datasheet, tester procedure, design review table, design failures, and the pictures and tables that make datasheet generates |
