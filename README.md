@@ -87,7 +87,7 @@ The design review table in doc/ gives the runs outside CI (the schematic beside 
 
 ## Getting started
 
-The project needs the tools of the machine image: ngspice 45, Icarus Verilog 13 with ngspice's d_cosim (ivlng), Magic, netgen and KLayout (which the sign-off runs on the drawn core), the SKY130 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command.
+The project needs the tools of the machine image: ngspice 45, Icarus Verilog 13 with ngspice's d_cosim (ivlng), Magic, netgen and KLayout (which the sign-off runs on the drawn core), Yosys, OpenROAD and the OpenROAD flow scripts in $FLOW_HOME (the logic's flow), OpenVAF (the Verilog-A model), the SKY130 PDK in $PDK_ROOT, and `signoff`, the project's sign-off command.
 Only a run whose last line reads SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands on the pending list.
 
