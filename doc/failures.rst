@@ -245,7 +245,7 @@ Phase margin under mismatch at ff_hot
 
 Thirty seeds of the stability bench at ff_hot, with no load and at 10 uA, gave a worst phase margin of 43.0 degrees against 46.4 nominal, and 10 of 112 cases fell below 45 degrees.
 At no load the replica sets about half of the tail, and its threshold mismatch moves the tail and with it the crossover.
-In 2 of the 30 seeds the loop broken at fb started at -180 degrees, because with the outer loop open the replica bias loop alone was positive feedback: a mismatch between the source and sink mirrors turns the replica current into a current at drive.
+In 2 of the 30 seeds the loop broken at fb started at -180 degrees, so that with the outer loop open the replica bias loop alone was positive feedback. The likely path is the replica current reaching drive through an imbalance between the source and sink mirrors, which mismatch sets; it was not traced further.
 The closed loop stays stable there, since the break at the pass gate reads 43.7 to 47 degrees in those seeds.
 A 12 uA bleed, which raises the pass device's current at no load and its output pole, gained 1.5 degrees nominal (47.9 degrees) for 4 uA of quiescent current, which would miss the 20 uA stretch row, so it was not kept.
 With the 1:200 and 1:400 replicas of the earlier attempts, which raised the undershoot at ff_hot past its limit, the item stands as out of reach.
