@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch
+.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch model-records
 
 all: tables rtl layout
 
@@ -145,3 +145,11 @@ datasheet:
 stability-mismatch: all
 	signoff sim signoff/bidlo.toml stability --samples 30 --corner ff_hot --at iload=0,1e-5 --at observe=0,1 -j 4 \
 		--out $(BUILD)/review/stability_mismatch
+
+# the Verilog-A model's records, once, outside the sign-off: undershoot against edge time and step
+# size, and the output under supply ripple, from the parameters that the model bench fits at each corner
+MODEL_RECORDS := $(BUILD)/model_records
+
+model-records: all
+	signoff sim signoff/bidlo.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RECORDS)/fit
+	$(PYTHON) -m model.records $(MODEL_RECORDS)/fit $(MODEL_RECORDS)

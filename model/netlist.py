@@ -1,0 +1,156 @@
+import re
+from dataclasses import dataclass, field
+
+CORE = "ldo_core"
+PORTS = ["vin", "vss", "vout", "fb", "vref_int", "irep", "vtail", "vbp", "vbcp", "vbcn", "drive", "gate"]
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    size: tuple = ()
+
+    @property
+    def channel(self):
+        return {self.drain, self.source}
+
+
+@dataclass
+class Core:
+    ports: list
+    devices: list = field(default_factory=list)
+    mims: list = field(default_factory=list)        # (name, net, net, w, l)
+    wires: list = field(default_factory=list)       # (net, net, farad)
+    roles: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable number {text!r}")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def subcircuit(text, name=CORE):
+    """The lines of the first definition of a subcircuit, continuations joined."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise NetlistError(f"no subcircuit {name}")
+    return match[1].split(), [line.strip() for line in match[2].splitlines()]
+
+
+def read_core(text):
+    ports, lines = subcircuit(text)
+    if [port.lower() for port in ports] != PORTS:
+        raise NetlistError(f"{CORE} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    core = Core(ports=ports)
+    for line in lines:
+        if not line or line[0] in "*.":
+            continue
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x" and len(words) >= 6 and "fet" in words[5]:
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            size = tuple(number(sizes[key]) for key in ("w", "l", "nf") if key in sizes)
+            core.devices.append(Device(words[0].lower(), *[w.lower() for w in words[1:5]], words[5].lower(), size))
+        elif kind == "x" and len(words) >= 4 and words[3].lower() == MIM:
+            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            if "w" not in sizes or "l" not in sizes:
+                raise NetlistError(f"{words[0]}: no w or l")
+            core.mims.append((words[0].lower(), words[1].lower(), words[2].lower(),
+                              number(sizes["w"]), number(sizes["l"])))
+        elif kind == "c" and len(words) >= 4:
+            core.wires.append((words[1].lower(), words[2].lower(), number(words[3])))
+        elif kind in "xmrcl":
+            raise NetlistError(f"unexpected element in {CORE}: {line}")
+    if not core.devices:
+        raise NetlistError(f"{CORE} has no transistors")
+    find_roles(core)
+    return core
+
+
+def only(devices, what):
+    if not devices:
+        raise NetlistError(f"no {what} in {CORE}")
+    return devices
+
+
+def other_net(devices, known, what):
+    """The one net that every device of a group has on its channel besides the known one."""
+    nets = {net for device in devices for net in device.channel} - {known}
+    if len(nets) != 1:
+        raise NetlistError(f"{what}: channel nets {sorted(nets)} besides {known}")
+    return nets.pop()
+
+
+def find_roles(core):
+    """Roles by the ports that each transistor touches, so that an extraction's own net names never matter."""
+    live = [d for d in core.devices if len({d.drain, d.gate, d.source}) > 1]
+    gate_on = lambda net: [d for d in live if d.gate == net]
+
+    roles = {
+        "pass": [d for d in gate_on("gate") if d.channel == {"vin", "vout"}],
+        "replica": [d for d in gate_on("gate") if "vin" in d.channel and "vout" not in d.channel],
+        "tail": [d for d in gate_on("vtail") if "vin" in d.channel],
+        "pair_fb": gate_on("fb"),
+        "pair_ref": [d for d in gate_on("vref_int") if "irep" not in d.channel],
+        "pcascode_out": [d for d in gate_on("vbcp") if "drive" in d.channel],
+        "pcascode_mirror": [d for d in gate_on("vbcp") if "drive" not in d.channel],
+        "ncascode_out": [d for d in gate_on("vbcn") if "drive" in d.channel],
+        "ncascode_mirror": [d for d in gate_on("vbcn") if "drive" not in d.channel],
+    }
+    for name, devices in roles.items():
+        only(devices, name)
+
+    nets = {
+        "cc1": other_net(roles["ncascode_out"], "drive", "NMOS output cascode"),
+        "cc2": other_net(roles["pcascode_out"], "drive", "PMOS output cascode"),
+    }
+    mirror_n = {net for d in roles["ncascode_mirror"] for net in d.channel}
+    mirror_p = {net for d in roles["pcascode_mirror"] for net in d.channel}
+    shared = mirror_n & mirror_p
+    if len(shared) != 1:
+        raise NetlistError(f"the mirror-side cascodes share {sorted(shared)}, not one net")
+    nets["mirror"] = shared.pop()
+    nets["tail"] = other_net(roles["tail"], "vin", "tail")
+
+    roles["sink_out"] = [d for d in gate_on(nets["mirror"]) if nets["cc1"] in d.channel]
+    roles["sink_mirror"] = [d for d in gate_on(nets["mirror"]) if nets["cc1"] not in d.channel]
+    roles["source_out"] = [d for d in gate_on("vbp") if nets["cc2"] in d.channel]
+    for name in ("sink_out", "sink_mirror", "source_out"):
+        only(roles[name], name)
+    core.roles, core.nets = roles, nets
+
+
+def compensation(core):
+    """Sizes (w, l in um) of the two MIM capacitors between a cascode-side net and vout."""
+    found = [(w, l) for _, a, b, w, l in core.mims if "vout" in (a, b) and {a, b} != {"vout"}]
+    if len(found) != 2:
+        raise NetlistError(f"{CORE} has {len(found)} MIM capacitors on vout, expected Cc1 and Cc2")
+    return found
+
+
+def wire_capacitance(core, net, exclude=("vout",)):
+    """Extracted capacitance from net to every other net but those excluded."""
+    total = 0.0
+    for a, b, value in core.wires:
+        if net in (a, b) and a != b and not {a, b} & set(exclude) - {net}:
+            total += value
+    return total
+
+
+def coupling(core, net, other):
+    return sum(value for a, b, value in core.wires if {a, b} == {net, other})

@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from model import blocks, netlist
+from model.netlist import NetlistError
+
+
+@pytest.fixture
+def core(cases):
+    return netlist.read_core((cases / "model_core.spice").read_text())
+
+
+def test_roles_found_by_ports_whatever_the_net_names(core):
+    assert core.nets == {"cc1": "n7", "cc2": "n13", "mirror": "n9", "tail": "tail"}
+    names = {role: [d.name for d in devices] for role, devices in core.roles.items()}
+    assert names["pass"] == ["x0", "x1"]
+    assert names["replica"] == ["x2"]
+    assert names["pair_fb"] == ["x5"] and names["pair_ref"] == ["x6"]
+    assert names["sink_out"] == ["x8"] and names["sink_mirror"] == ["x7"]
+    assert names["ncascode_out"] == ["x10"] and names["pcascode_out"] == ["x12"]
+    assert names["source_out"] == ["x14"]
+
+
+def test_compensation_and_plate_coupling(core):
+    assert netlist.compensation(core) == [(21.55, 21.55), (21.55, 21.55)]
+    assert netlist.coupling(core, "n7", "vout") == pytest.approx(40e-15)
+    assert netlist.coupling(core, "n13", "vout") == pytest.approx(30e-15)
+
+
+def test_node_capacitance_counts_wires_but_not_vout_or_joined_nets(core):
+    empty = {name: 0.0 for name in blocks.CAPACITANCES}
+    caps = {role: dict(empty) for role in blocks.CAP_ROLES}
+    assert blocks.node_capacitance(core, caps, "n7") == pytest.approx(25e-15)
+    assert blocks.node_capacitance(core, caps, "drive", joined=("gate",)) == pytest.approx(12e-15)
+
+
+def test_drain_side_gets_the_smaller_intrinsic_share(core):
+    caps = {"cgg": 0, "cgso": 0, "cgdo": 0, "css": 100e-15, "cdd": 10e-15, "capbs": 0, "capbd": 0}
+    sink = core.roles["sink_out"][0]
+    cascode = core.roles["ncascode_out"][0]
+    assert blocks.side_capacitance(caps, sink, "n7", "vss") == pytest.approx(10e-15)
+    assert blocks.side_capacitance(caps, cascode, "n7", "n7") == pytest.approx(100e-15)
+    swapped = {**caps, "css": 10e-15, "cdd": 100e-15}
+    assert blocks.side_capacitance(swapped, sink, "n7", "vss") == pytest.approx(10e-15)
+
+
+def test_missing_cascodes_fail(cases):
+    text = (cases / "model_core.spice").read_text().replace("vbcn", "vbcx")
+    with pytest.raises(NetlistError):
+        netlist.read_core(text)
+
+
+def test_wrong_ports_and_missing_core_fail(cases):
+    text = (cases / "model_core.spice").read_text()
+    with pytest.raises(NetlistError):
+        netlist.read_core(text.replace("drive gate\n", "gate drive\n", 1))
+    with pytest.raises(NetlistError):
+        netlist.read_core(text.replace("ldo_core", "other_core"))
+
+
+def test_a_third_capacitor_on_vout_fails(cases):
+    text = (cases / "model_core.spice").read_text().replace(
+        ".ends", "X18 drive vout sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends")
+    with pytest.raises(NetlistError):
+        netlist.compensation(netlist.read_core(text))
+
+
+def test_printed_values_are_read_and_garbage_fails():
+    text = "core.0.ipass = 1e-05\ncore.1.ipass = 2e-05\nother = 3\n"
+    assert blocks.values(text, "core") == {"0": {"ipass": 1e-5}, "1": {"ipass": 2e-5}}
+    with pytest.raises(blocks.SimulationError):
+        blocks.values("core.0.ipass = nan\n", "core")
+    with pytest.raises(blocks.SimulationError):
+        blocks.values("core.0.ipass = 1e-5x\n", "core")
+
+
+def test_ladder_values_from_known_resistors():
+    text = "ladder.dc.itop = 2e-06\nladder.dc.itap = -0e-06\nladder.ac.cff = 3e-13\nladder.ac.ctap = 5e-13\n"
+    found = blocks.ladder_values(text, 0.6)
+    assert found["rtop"] == pytest.approx(300e3)
+    assert found["rbot"] == pytest.approx(300e3)
+    assert found["cfb"] == pytest.approx(2e-13)
+    with pytest.raises(blocks.SimulationError):
+        blocks.ladder_values(text.replace("ladder.ac.cff = 3e-13\n", ""), 0.6)
+
+
+def test_unequal_units_of_a_role_fail(cases):
+    text = (cases / "model_core.spice").read_text().replace("X1 vout gate vin vin sky130_fd_pr__pfet_01v8 w=8", "X1 vout gate vin vin sky130_fd_pr__pfet_01v8 w=4")
+    core = netlist.read_core(text)
+    with pytest.raises(NetlistError):
+        blocks.core_deck([], core, 1.8, 0.6)
+    blocks.core_deck([], netlist.read_core((cases / "model_core.spice").read_text()), 1.8, 0.6)
