@@ -137,7 +137,7 @@ NOISE := $(BUILD)/review/noise
 noise: all
 	signoff sim review/datasheet.toml noise --corner tt --at iload=0,1e-3,4e-3 -j 3 --out $(NOISE)
 
-# the datasheet's generated tables (doc/figures/) and curves (doc/*.png), from the runs of make check and make noise
+# the datasheet's generated tables (doc/figures/) and curves (doc/*.png), from the runs of make check, make noise and make model-records
 datasheet:
 	$(PYTHON) -m measure.datasheet $(BUILD) doc
 

@@ -100,7 +100,7 @@ Operating range
 Performance
 -----------
 
-Every figure below comes from a run that ``make check`` (the sign-off, ``signoff run signoff/bidlo.toml`` and ``signoff run signoff/ldo_core.toml``) or ``make noise`` repeats, and ``make datasheet`` writes the tables and curves from those runs.
+Every figure below comes from a run that ``make check`` (the sign-off, ``signoff run signoff/bidlo.toml`` and ``signoff run signoff/ldo_core.toml``), ``make noise`` or ``make model-records`` repeats, and ``make datasheet`` writes the tables and curves from those runs.
 The core (error amplifier, Cc1, Cc2, pass device and replica) is simulated from its extracted layout, with wiring capacitance, and the ladder, soft start, bias, output capacitor, test sink and observe switch from their schematics with estimated wire loads.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
 Each cell is the worst value at that corner over the row's supplies, loads and observe settings, and the last column says what the figure is taken from.
@@ -146,6 +146,18 @@ Curves
 .. image:: startup.png
 
 The loop gain is broken at the pass gate by Tian's method, and the phase margin is the worse of the breaks at the pass gate and at fb.
+
+Records on the model
+--------------------
+
+The records below are too long for CI and run on the Verilog-A model (model/ldo.va, ``make model-records``), with the parameters that the sign-off's model bench fits at each corner from block simulations of the extracted core and the schematic blocks around it.
+They are model figures.
+The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.65 to 0.96 us against 3.1 to 3.3 us), because it leaves out the coupling of the input pair's gate into the soft-start node.
+Its supply ripple figures leave out the amplifier's own supply paths and are optimistic above about 100 kHz: at 1 MHz and 4 mA the model gives 42 to 44 dB of rejection, where the transistors give 28.5 dB at tt.
+
+.. include:: figures/model.rst
+
+.. image:: model_undershoot.png
 
 Layout
 ------

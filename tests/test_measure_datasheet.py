@@ -77,3 +77,26 @@ def test_observe_never_enabled_fails(tmp_path):
     write_system(tmp_path / "a", tau=0.5e-6, close=40e-6)
     with pytest.raises(MeasureError):
         observe_settling(tmp_path / "a")
+
+
+def test_model_records_become_rst_tables(tmp_path):
+    from measure.datasheet import model_records
+    folder = tmp_path / "model_records"
+    folder.mkdir()
+    (folder / "model_records.md").write_text(
+        "First table (mV)\n\n| Edge | tt |\n|---|---|\n| 1 | 121.8 |\n| 2 | 98.8 |\n\n"
+        "Second table\nwith a note\n\n| A | B | C |\n|---|---|---|\n| 1 | 2 | 3 |\n")
+    (folder / "model_undershoot.png").write_bytes(b"png")
+    out = tmp_path / "doc"
+    out.mkdir()
+    text = model_records(tmp_path, out)
+    assert text.count(".. list-table::") == 2
+    assert "     - 121.8" in text and "     - 98.8" in text
+    assert "Second table\nwith a note" in text
+    assert (out / "model_undershoot.png").read_bytes() == b"png"
+
+
+def test_model_records_missing_fails(tmp_path):
+    from measure.datasheet import model_records
+    with pytest.raises(MeasureError):
+        model_records(tmp_path, tmp_path)

@@ -100,7 +100,7 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
     bash .ci/setup && make check
 
 `make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked).
-The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check` and `make noise`).
+The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE), `make model-records` (the Verilog-A model's undershoot against edge time and step size, and its output under supply ripple) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check`, `make noise` and `make model-records`).
 `make logic` and `make flow` run the logic's testbench and its OpenROAD flow as the sign-off does.
 
 ## Repository
