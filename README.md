@@ -73,6 +73,7 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
 The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 46.4 degrees, ff_hot, no load, observe closed), and its layout fault fails LVS.
 Both stretch rows are met.
+The Verilog-A model's undershoot lies within 2.09, 6.25 and 1.25% of the extracted transistors' (tt, ss_cold, ff_hot), the logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation, all from the same sign-off run.
 The thinnest margins are the no-load phase margin at ff_hot (1.4 degrees), the undershoot at ff_hot (5.2 mV) and PSRR at 1 kHz at ss_cold (1.8 dB).
 The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at every corner.
 Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
