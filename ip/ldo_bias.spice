@@ -75,6 +75,9 @@ xp8 vbp vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58
 * The tail then charged fold, and its discharge through the pair took fb below ground.
 * A copy of the tail's diode current lifts kick, which pulls vbp down, until vbcn is awake
 * and holds kick low. It costs 0.1 uA at no load.
+* xpk is one tail unit, so it carries a quarter of the tail: 0.1 uA idle, about 10 uA at 4 mA.
+* xnk at W/L 10 outpulls the bench unit on vbp many times over once kick is up.
+* xnr at W/L 2 holds kick near 0.1 V against those 10 uA, where xnk is off.
 xpk kick vtail vin vin sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnk vbp kick vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnr kick vbcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
