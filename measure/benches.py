@@ -44,13 +44,18 @@ PROBE_READINGS = ["return_v", "forward_v", "return_i", "forward_i"]
 LOOP_BREAKS = ["gate", "fb"]
 
 
-def break_margin(trace, frequency, name):
-    """Phase margin and crossover of the loop broken at one probe, columns NAME_return_v_re and so on."""
+def break_gain(trace, name):
+    """Loop gain broken at one probe, from its columns NAME_return_v_re and so on."""
     def phasor(reading):
         key = f"{name}_{reading}"
         return column(trace, key + "_re", "stability.dat") + 1j * column(trace, key + "_im", "stability.dat")
 
-    gain = tian_loop_gain(*(phasor(reading) for reading in PROBE_READINGS))
+    return tian_loop_gain(*(phasor(reading) for reading in PROBE_READINGS))
+
+
+def break_margin(trace, frequency, name):
+    """Phase margin and crossover of the loop broken at one probe."""
+    gain = break_gain(trace, name)
     try:
         return margins(frequency, gain)
     except MeasureError as error:

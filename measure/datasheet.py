@@ -7,6 +7,7 @@ model_records (`make model-records`).
 """
 import csv
 import json
+import math
 import pathlib
 import sys
 import tomllib
@@ -17,9 +18,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .benches import LOOP_BREAKS, PROBE_READINGS
+from .benches import break_gain
 from .data import MeasureError, column, read_wrdata, scale
-from .loop import margins, tian_loop_gain
 from .signals import first_crossing, settling_time
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -275,8 +275,7 @@ def plots(build, out):
     for load, colour in (("0", "tab:blue"), ("1e-05", "tab:green"), ("0.004", "tab:red")):
         trace = read_wrdata(spec / "stability" / f"tt_iload_{load}_observe_0" / "stability.dat")
         frequency = scale(trace, "frequency", "stability.dat")
-        gain = tian_loop_gain(*(column(trace, f"gate_{r}_re", "stability.dat")
-                                + 1j * column(trace, f"gate_{r}_im", "stability.dat") for r in PROBE_READINGS))
+        gain = break_gain(trace, "gate")
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, lw=1, label=f"{float(load) * 1e3:g} mA")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=colour, lw=1)
     magnitude.set_ylabel("gain (dB)")
@@ -287,20 +286,20 @@ def plots(build, out):
         axes.grid(alpha=0.3)
     save(fig, out / "loopgain.png", run)
 
+    # the stability rows hold each run's worse break, so the curve takes the worse observe setting
+    values = {}
+    for record in csv.DictReader((spec / "values.csv").open()):
+        if record["row"] in ("phase_margin", "phase_margin_between") and record["value"]:
+            where = dict(part.split("=") for part in record["where"].split()[1:])
+            key = (record["where"].split()[0], float(where["iload"]))
+            values[key] = min(float(record["value"]), values.get(key, math.inf))
     fig, axes = figure("phase margin against load, worse of both breaks and both observe settings")
     for corner in CORNERS:
-        points = {}
-        for folder in sorted((spec / "stability").glob(f"{corner}_iload_*_observe_*")):
-            load = float(folder.name.split("_iload_")[1].split("_observe_")[0])
-            trace = read_wrdata(folder / "stability.dat")
-            frequency = scale(trace, "frequency", "stability.dat")
-            pm = min(margins(frequency, tian_loop_gain(*(column(trace, f"{b}_{r}_re", "stability.dat")
-                                                          + 1j * column(trace, f"{b}_{r}_im", "stability.dat")
-                                                          for r in PROBE_READINGS)))[0] for b in LOOP_BREAKS)
-            points[load] = min(pm, points.get(load, pm))
-        loads = sorted(points)
-        axes.semilogx([max(x, 1e-6) * 1e3 for x in loads], [points[x] for x in loads], "o-", color=COLOURS[corner],
-                      lw=1, ms=3, label=corner)
+        loads = sorted(load for c, load in values if c == corner)
+        if not loads:
+            raise MeasureError(f"values.csv: no phase margin at {corner}")
+        axes.semilogx([max(x, 1e-6) * 1e3 for x in loads], [values[corner, x] for x in loads], "o-",
+                      color=COLOURS[corner], lw=1, ms=3, label=corner)
     axes.axhline(45, color="0.5", lw=0.8, ls="--")
     axes.set_xlabel("load (mA, no load drawn at 1 uA)")
     axes.set_ylabel("phase margin (deg)")
