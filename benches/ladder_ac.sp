@@ -13,10 +13,11 @@ vlow enable_low 0 dc 0
 rsink10u sink_10u enable_low 1k
 rsink1m sink_1m enable_low 1k
 rsink4m sink_4m enable_low 1k
+rboost boost_off enable_low 1k
 robserve obs_en enable_low 1k
 ctester tst_out 0 10p
 
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb fb gate gate ldo_analog
 * the replica's ac current is shunted, so that only the divider and the pair's input load are seen
 cshunt xdut.irep 0 1
 * The bench holds vout and the 1 F shunt rules out a power-up start, so every tap of the

@@ -16,7 +16,7 @@ rload tst_load tester_low 1k
 ctester tst_out 0 10p
 
 iload vout 0 pwl 0 10u 20u 10u 21u 4m 41u 4m 42u 10u 62u 10u
-xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off ldo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control

@@ -12,6 +12,7 @@ vlow enable_low 0 dc 0
 rsink10u sink_10u enable_low 1k
 rsink1m sink_1m enable_low 1k
 rsink4m sink_4m enable_low 1k
+rboost boost_off enable_low 1k
 vobserve observe_drive 0 pwl 0 0 2u 0 2.005u {vdd}
 robserve observe_drive obs_en 200
 
@@ -19,7 +20,7 @@ robserve observe_drive obs_en 200
 ctester tst_out 0 10p
 
 iload vout 0 dc 10u
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb fb gate gate ldo_analog
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control

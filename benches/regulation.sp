@@ -16,7 +16,7 @@ rload tst_load tester_low 1k
 ctester tst_out 0 10p
 
 iload vout 0 dc 0
-xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off ldo
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6
 
 .control

@@ -12,11 +12,12 @@ vlow enable_low 0 dc 0
 rsink10u sink_10u enable_low 1k
 rsink1m sink_1m enable_low 1k
 rsink4m sink_4m enable_low 1k
+rboost boost_off enable_low 1k
 robserve obs_en enable_low 1k
 ctester tst_out 0 10p
 
 iload vout 0 pwl 0 {iload} 300n {iload} 302n {1.05 * iload} 4u {1.05 * iload}
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb fb gate gate ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb fb gate gate ldo_analog
 .nodeset v(vout)=1.2 v(fb)=0.6
 
 .control

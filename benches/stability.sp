@@ -7,17 +7,20 @@ vref_drive vref_source 0 dc {vref}
 rref vref_source vref 10k
 iibias vin ibias dc 1u
 
-* sink enables low, observe switch driven to observe x vin, tester load on tst_out
+* sink enables low, observe switch driven to observe x vin, booster on unless boost_off is set, tester load on tst_out
 vlow enable_low 0 dc 0
 rsink10u sink_10u enable_low 1k
 rsink1m sink_1m enable_low 1k
 rsink4m sink_4m enable_low 1k
 vobserve observe_drive 0 dc {observe * vdd}
 robserve obs_en observe_drive 1k
+.param boost_off = 0
+vboost boost_drive 0 dc {boost_off * vdd}
+rboost boost_off boost_drive 1k
 ctester tst_out 0 10p
 
 iload vout 0 dc {iload}
-xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out fb_tap fb_in drive gate ldo_analog
+xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb_tap fb_in drive gate ldo_analog
 
 * The ladder's res_xhigh_po can settle on a false operating point (fb near -1.5 kV at
 * 10 uA with observe closed), so the regulated levels are given as a starting guess.

@@ -44,7 +44,7 @@ rload load_drive tst_load 200
 * tester load on tst_out
 ctester tst_out 0 10p
 
-xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out ldo
+xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off ldo
 
 .control
 set num_threads=1

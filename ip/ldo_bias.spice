@@ -1,4 +1,4 @@
-.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn isink bleed
+.subckt ldo_bias vin vss ibias irep vtail vbp vbcp vbcn pref vbnf isink bleed
 
 * bench current
 * unit nfet 2/6 for all fixed mirrors; four units take the 1 uA

@@ -1,4 +1,4 @@
-.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn drive gate
+.subckt ldo_core vin vss vout fb vref_int irep vtail vbp vbcp vbcn ibias pref vbnf boost_off drive gate
 
 * input pair, fb on the mirror side
 * 100 um2 each for 1.5 mV offset sigma of the pair, L 0.5 for gm/ID near 17 at 20 uA a side
@@ -76,4 +76,60 @@ xmp12 vout gate vin vin sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=10 ad=11.6 as=13.
 * tripled its share, and with it the idle tail at ff_hot.
 xmr repd gate vin vin sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmrc irep vref_int repd vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* psrr booster
+* Cc2 draws Cc2 dvin/dt out of the pmos cascode, because cc2 follows vin through vbcp.
+* Cps returns that current to the pass gate through a cascode of its own, so the loop never
+* sees Cps. The branch carries a fixed 0.5 uA, enough for a 1 us supply edge at no load,
+* plus irep, which speeds the injection node with load.
+* The same branch stands on the fold side without Cps (twin), so that its sources and sinks
+* never unbalance the fold.
+
+* Cps, Cc2's twin plus 60 fF for the gate's own capacitance; top plate on the injection node
+xcps bst plate sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+
+* injection cascode and its twin, lvt on vbcn like the output cascode
+* small, because their gates on vbcn slowed the bias's wake at start-up by up to 2 us
+xmb drive vbcn bst vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbt mirror vbcn bsta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* fixed sources, two pref units a side, each behind a cascode on vbcp
+* pref sits at vss until vin clears a pfet threshold, and the bare units then pushed cc2 and
+* the pass gate to vin before vbcn woke; the cascode holds them off until vbcp is up.
+* W/L 32 leaves the units 0.12 to 0.14 V and still puts sb 30 mV above cc2 at 4 mA.
+xmbs1 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbs2 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbc cc2 vbcp sb vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmts1 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmts2 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtc upper vbcp sa vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* fixed sinks, two bench units a side
+* unit sizes of the bias mirrors; larger units hung their capacitance on the bias nodes
+xmbk1 bst ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbk2 bst ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtk1 bsta ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtk2 bsta ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load part, irep from four units of the replica diode a side
+* It comes out of the cascodes' 7 irep.
+xmbf bst vbnf vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmtf bsta vbnf vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Cps's plate on vin, or with boost_off on a low-passed vin
+* Both states hold the plate at vin's DC level, so a change of state moves no charge.
+* pfets with the gate at vss leave 1 kohm against Cps's 160 kohm at 1 MHz
+xpon plate boff vin vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoff plate boff_b vin_lp vin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* low-passed vin, 1 Mohm and 5 pF: 32 kHz
+xrlp vin lp_mid vss sky130_fd_pr__res_xhigh_po w=0.35 l=68
+xrlp2 lp_mid vin_lp vss sky130_fd_pr__res_xhigh_po w=0.35 l=68
+xclp vss vin_lp vss vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=4 ad=9.28 as=11.14 pd=65.9 ps=79
+
+* boost_off buffer, minimum size
+xbo1_n boff_b boost_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbo1_p boff_b boost_off vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbo2_n boff boff_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbo2_p boff boff_b vin vin sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends ldo_core

@@ -1,11 +1,5 @@
 .subckt ldo_test_logic vin vss tst_rst_n tst_clk tst_din tst_load sink_10u sink_1m sink_4m obs_en
 
-* pin pull-downs, under 7 uA at a high pin, so a 1 kohm tester drive loses under 7 mV
-xpd_rst tst_rst_n vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd_clk tst_clk vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd_din tst_din vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd_load tst_load vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * wire load, pad to buffer
 cw_rst tst_rst_n vss 20f
 cw_clk tst_clk vss 20f

@@ -157,8 +157,8 @@ def core_deck(include, core, vdd, vref):
         f"vvin vin 0 dc {vdd}", f"vref vref_int 0 dc {vref}", f"vfb fb 0 dc {vref} ac 0",
         f"vout vout 0 dc {VOUT} ac 0", f"vbleed bleed 0 dc {VOUT}", f"vgate gate 0 dc {vdd - VSG[0]} ac 0",
         f"vdrive drive 0 dc {vdd - VSG[0]} ac 0", "iibias vin ibias dc 1u", "virep irep_core irep dc 0",
-        "xbias vin 0 ibias irep vtail vbp vbcp vbcn isink bleed ldo_bias",
-        "xcore vin 0 vout fb vref_int irep_core vtail vbp vbcp vbcn drive gate ldo_core",
+        "xbias vin 0 ibias irep vtail vbp vbcp vbcn pref vbnf isink bleed ldo_bias",
+        "xcore vin 0 vout fb vref_int irep_core vtail vbp vbcp vbcn ibias pref vbnf 0 drive gate ldo_core",
         "xsink vin 0 vout isink 0 0 0 ldo_test_sink",
         ".control", "set num_threads=1",
     ]
