@@ -249,3 +249,45 @@ In 2 of the 30 seeds the loop broken at fb started at -180 degrees, so that with
 The closed loop stays stable there, since the break at the pass gate reads 43.7 to 47 degrees in those seeds.
 A 12 uA bleed, which raises the pass device's current at no load and its output pole, gained 1.5 degrees nominal (47.9 degrees) for 4 uA of quiescent current, which would miss the 20 uA stretch row, so it was not kept.
 With the 1:200 and 1:400 replicas of the earlier attempts, which raised the undershoot at ff_hot past its limit, the item stands as out of reach.
+
+Booster branch taken from the output sinks
+------------------------------------------
+
+The first booster took one of the four output sink units (gate on the mirror node) onto its own injection node, so that it cost no current.
+The loop then lost about 2 degrees at every corner and load (44.5 degrees at ff_hot with no load, schematic), and with two units 3 to 5 degrees and 2 dB of PSRR at 1 kHz at ss_cold and 4 mA.
+A unit on the mirror node carries its share of the fold's signal, and through the booster's node, whose pole lies near 1 MHz at no load, that share reaches the pass gate late.
+A fifth sink and source unit on each side kept the fold balanced but still lost 1.2 degrees at ff_hot with no load and 1.2 dB of PSRR at 1 kHz at ss_cold, because the extra branch current at 4 mA lowers the amplifier's gain.
+With ideal quiet sinks in place of the mirror units the margin came back, so the booster's sinks are biased from ibias and vbnf, not from the mirror node.
+
+Booster branch on one side only
+-------------------------------
+
+Extra sources into cc2 balanced by the booster's sinks alone, with nothing added on the fold side, took PSRR at 1 kHz and 4 mA at ss_cold to 42 dB (against 46 dB allowed) and at 10 uA to 47 dB.
+The extra sources' own supply sensitivity had no twin on the fold side to cancel it.
+The booster's branch now stands on both sides, the twin without Cps.
+
+Booster's fixed current and the no-load margin
+----------------------------------------------
+
+Fixed sinks of 0.5 uA that take their current out of the cascode branches, with no source of their own, cost nothing in quiescent current but halve the cascodes' current at no load, and the margin at ff_hot with no load fell to 43.4 degrees.
+A tail floor lowered from 0.38 to 0.31 uA won it back (45.4 degrees) but pushed the start-up at ss_cold and 1.5 V to 20.5 us and the undershoot at ff_hot to 145.6 mV.
+Sources and sinks of four times the unit area, for matching, cost 1.5 degrees at ff_hot with no load; with the bias mirrors' own unit sizes the cost is 0.6 degrees. Private ideal bias diodes in place of pref and ibias won back 0.4 and 0.7 degrees of it, an RC between them none, and the cause was not traced further.
+
+Booster's sources awake before the cascodes
+-------------------------------------------
+
+With the fixed sources on pref the start-up at ss_cold and 1.5 V took 20.5 us against 18.3 us without the booster.
+pref sits at vss until vin clears a pfet threshold, so the booster's pref units pushed cc2 and the pass gate up to vin while vbcn, and with it the nmos cascodes, was still asleep, and the output started 2 us late.
+Holding pref at vin from the start-up kick did not help, because the kick node reaches only 0.3 to 0.4 V, and sinks fed from a diode on pref made it 21.9 us.
+Each side's fixed sources now feed through an lvt cascode on vbcp, which stays off until the bias wakes (18.0 us).
+Wider injection cascodes on vbcn also slowed the bias's wake (18.8 us with 10/2 and 20.2 us with 20/4), so they are 5/1.
+
+Booster at 10 uA
+----------------
+
+At 10 uA the loop crosses over near 1 MHz and the rejection rests on the booster alone.
+The booster's injection node has a pole at its cascode's gm over Cps, near 1.3 MHz with 0.5 uA, while Cc2's current reaches the pass gate through the pmos cascode's node at 3 to 4 MHz, so the two currents differ in phase at 1 MHz, and the rejection stays near 14 dB however Cps is sized (0.9 to 1.3 pF gave 12 to 14 dB at tt).
+An ideal booster bias of 1 uA gave 19.9 dB at tt, and each doubling of the booster's current gained about 6 dB, so 20 dB at every corner needs about 1.5 uA in the booster's branch and as much again in its twin, beyond the 1.2 uA that the budget gives it.
+The attempts are kept in the design review table (R30).
+A capacitor 0.7 pF larger at high load, the published regulator's two-level adaptation, lowered the rejection at 4 mA from 61 to 31.5 dB at tt, because this booster's current, and with it its speed, already grows with the load through irep.
+So the booster has no comparator and no second part.
