@@ -82,7 +82,7 @@ def model_deck(osdi, parameters, vdd, vref):
         ".control", f"pre_osdi {osdi}", ".endc",
         f"vvin vin 0 dc {vdd}", f"vref_drive vref_source 0 dc {vref}", "rref vref_source vref 10k",
         load_line(),
-        "nldo vin 0 vout vref ldo",
+        "nldo vin 0 vout vref 0 ldo",
         f".model ldo ldo_model {card}",
         ".control", "set num_threads=1",
         "optran 0 0 0 1u 100u 0",
@@ -134,10 +134,13 @@ def main():
     replica_corner = corner_frequency("replica low-pass", frequency, magnitude)
     frequency, magnitude = blocks.magnitude_values(soft_place / "soft_start.dat")
     soft_corner = corner_frequency("soft start", frequency, magnitude)
+    _, low_pass_place = step(folder, "low_pass", blocks.low_pass_deck(include, core, vdd))
+    frequency, magnitude = blocks.magnitude_values(low_pass_place / "low_pass.dat")
+    low_pass_corner = corner_frequency("booster plate low-pass", frequency, magnitude)
 
     parameters, report = fit_parameters(
         core, table, blocks.capacitor_values(capacitor), blocks.ladder_values(ladder, vref),
-        replica_corner, soft_corner, vdd)
+        replica_corner, soft_corner, low_pass_corner, vdd)
     (folder / "parameters.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in parameters.items()))
     fitted = time.monotonic()
 

@@ -26,10 +26,11 @@ QUANTITIES = {
     "sink_out": ["id", "gm"],
     "sink_mirror": ["id", "gm"],
     "source_out": ["id"],
+    "booster": ["id", "gm", "gmbs", "gds"],
 }
 CAPACITANCES = ["cgg", "cgso", "cgdo", "css", "capbs", "cdd", "capbd"]
 CAP_ROLES = ["pair_ref", "ncascode_out", "ncascode_mirror", "pcascode_out", "pcascode_mirror",
-             "sink_out", "sink_mirror", "source_out"]
+             "sink_out", "sink_mirror", "source_out", "booster"]
 
 VALUE = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
 
@@ -82,10 +83,10 @@ def echo(key, expression):
 # output capacitor
 
 def capacitor_deck(include, core):
-    """The output capacitor against its bias, and the core's two MIM capacitors on vout at their drawn sizes."""
-    lines = ["bidlo model: output capacitor and Cc", *include,
+    """The output capacitor against its bias, and the core's MIM capacitors (Cc1, Cc2, Cps) at their drawn sizes."""
+    lines = ["bidlo model: output capacitor, Cc and Cps", *include,
              "vbias top 0 dc 1.2 ac 1", "xcap top 0 ldo_output_cap"]
-    sizes = netlist.compensation(core)
+    sizes = [*netlist.compensation(core), netlist.booster_capacitor(core)[:2]]
     for k, (w, l) in enumerate(sizes):
         lines += [f"vmim{k} plate{k} 0 dc 0 ac 1", f"xmim{k} plate{k} 0 {netlist.MIM} w={w:g} l={l:g}"]
     lines += [".control", "set num_threads=1"]
@@ -103,11 +104,11 @@ def capacitor_values(text):
     if len(found) != len(OUTPUT_BIAS) or any(set(point) != {"v", "c"} for point in found.values()):
         raise SimulationError("output capacitor: a bias point is missing")
     mims = values(text, "mim")
-    if len(mims) != 2:
-        raise SimulationError("Cc1 and Cc2: values missing")
+    if len(mims) != 3:
+        raise SimulationError("Cc1, Cc2 and Cps: values missing")
     points = [found[str(k)] for k in range(len(OUTPUT_BIAS))]
     return {"v": np.array([p["v"] for p in points]), "c": np.array([p["c"] for p in points]),
-            "mim": [mims[str(k)]["c"] for k in range(2)]}
+            "mim": [mims[str(k)]["c"] for k in range(3)]}
 
 
 # ladder
@@ -185,7 +186,9 @@ def core_deck(include, core, vdd, vref):
             lines.append(f"alter {source} ac = 0")
         lines += ["alter vout ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
         lines += echo(f"core.{k}.cgd", f"imag(i(vgate)) / (2 * pi * {FREQUENCY:g})")
-        lines += ["alter vout ac = 0"]
+        lines += ["alter vout ac = 0", "alter vvin ac = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+        lines += echo(f"core.{k}.cgs", f"imag(i(vgate)) / (2 * pi * {FREQUENCY:g})")
+        lines += ["alter vvin ac = 0"]
 
     # replica low-pass at the middle of the sweep, seen on vtail
     gate = round(vdd - VSG[middle], 4)
@@ -198,7 +201,7 @@ def core_deck(include, core, vdd, vref):
 # the terminal of each role that is the source in operation, whatever the extraction calls it
 PHYSICAL_SOURCE = {
     "pair_ref": "tail", "ncascode_out": "cc1", "ncascode_mirror": None, "pcascode_out": "cc2",
-    "pcascode_mirror": None, "sink_out": "vss", "sink_mirror": "vss", "source_out": "vin",
+    "pcascode_mirror": None, "sink_out": "vss", "sink_mirror": "vss", "source_out": "vin", "booster": "bst",
 }
 
 
@@ -241,7 +244,7 @@ def core_values(text, core):
     points = values(text, "core")
     if len(points) != len(VSG):
         raise SimulationError(f"core: {len(points)} operating points of {len(VSG)}")
-    names = ["vsg", "ipass", "irep", "ibleed", "vbp", "cgate", "cdrive", "cfb", "cgd", "pass_vdsat"]
+    names = ["vsg", "ipass", "irep", "ibleed", "vbp", "cgate", "cdrive", "cfb", "cgd", "cgs", "pass_vdsat"]
     names += [f"{role}_{q}" for role, quantities in QUANTITIES.items() for q in quantities]
     table = {}
     for name in names:
@@ -252,7 +255,7 @@ def core_values(text, core):
     role_caps = values(text, "caps")
     if set(role_caps) != set(CAP_ROLES) or any(set(caps) != set(CAPACITANCES) for caps in role_caps.values()):
         raise SimulationError("core: transistor capacitances missing")
-    for net in ("cc1", "cc2", "mirror"):
+    for net in ("cc1", "cc2", "mirror", "bst"):
         table[f"c_{net}"] = node_capacitance(core, role_caps, core.nets[net])
     table["c_drive"] = node_capacitance(core, role_caps, "drive", joined=("gate",))
     return table
@@ -272,4 +275,20 @@ def soft_start_deck(include, vref, load):
              f"vref top 0 dc {vref} ac 1", "xsoft top out 0 ldo_soft_start", f"cload out 0 {load:.4g}",
              ".control", "set num_threads=1", "ac dec 20 1k 100meg", "let v_mag = abs(v(out))",
              "set wr_singlescale", "set wr_vecnames", "wrdata soft_start.dat v_mag", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def low_pass_deck(include, core, vdd):
+    """The booster plate's low-pass alone: its resistors and MOS capacitor as the netlist draws them."""
+    chain, capacitor, end = netlist.plate_low_pass(core, netlist.booster_capacitor(core)[2])
+    rename = {"vin": "top", "vss": "0", end: "end"}
+
+    def renamed(line):
+        words = line.split()
+        return " ".join([words[0], *(rename.get(word.lower(), word) for word in words[1:])])
+
+    lines = ["bidlo model: booster plate low-pass", *include, f"vtop top 0 dc {vdd} ac 1",
+             *(renamed(line) for line in chain), renamed(capacitor.line),
+             ".control", "set num_threads=1", "ac dec 20 100 100meg", "let v_mag = abs(v(end))",
+             "set wr_singlescale", "set wr_vecnames", "wrdata low_pass.dat v_mag", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -4,13 +4,14 @@
 
 `include "disciplines.vams"
 
-module ldo_model(vin, vss, vout, vref);
-    inout vin, vss, vout, vref;
-    electrical vin, vss, vout, vref;
-    electrical fb, gate, node1, node2, mirror, vref_int, irep_f;
+module ldo_model(vin, vss, vout, vref, boost_off);
+    inout vin, vss, vout, vref, boost_off;
+    electrical vin, vss, vout, vref, boost_off;
+    electrical fb, gate, node1, node2, node3, mirror, vref_int, irep_f, vin_lp;
 
-    // node1, node2 (the cascode sources that carry Cc1 and Cc2) and mirror hold their
-    // transistors' source or gate voltage from an arbitrary origin, so only their changes count
+    // node1, node2, node3 (the cascode sources that carry Cc1, Cc2 and Cps) and mirror hold
+    // their transistors' source or gate voltage from an arbitrary origin, so only their changes
+    // count. node2 is taken from vin, because the pmos cascode's gate follows vin.
 
     // output capacitor, C(v) rising to cout once the channel forms
     parameter real cout = 100e-12 from (0:inf);
@@ -31,12 +32,13 @@ module ldo_model(vin, vss, vout, vref);
     parameter real lambda_pass = 0.1 from [0:inf);
     parameter real vdsat_pass = 0.1 from (0:inf);
 
-    // pass gate: C(vsg) from cg_low to cg_high, Miller part to vout, drive node
+    // pass gate: C(vsg) to vin from cg_low to cg_high, Miller part to vout, the rest to vss, drive node
     parameter real cg_low = 1e-12 from [0:inf);
     parameter real cg_high = 2e-12 from [0:inf);
     parameter real cg_v = 0.7;
     parameter real cg_w = 0.1 from (0:inf);
     parameter real cgd = 0.2e-12 from [0:inf);
+    parameter real cgvss = 0.05e-12 from [0:inf);
     parameter real cdrive = 0.1e-12 from [0:inf);
 
     // replica and its low-pass, bias law of the amplifier
@@ -74,8 +76,20 @@ module ldo_model(vin, vss, vout, vref);
     parameter real tau_soft = 2e-6 from (0:inf);
     parameter real ibleed = 8e-6 from [0:inf);
 
+    // psrr booster: Cps from the plate into its own cascode, a fixed bias and a replica part,
+    // and the plate's low-pass, which boost_off selects
+    parameter real cps = 1e-12 from [0:inf);
+    parameter real cnode3 = 0.05e-12 from (0:inf);
+    parameter real is_bcas = 1e-6 from (0:inf);
+    parameter real ut_bcas = 0.03 from (0:inf);
+    parameter real booster0 = 0.5e-6 from [0:inf);
+    parameter real booster1 = 1 from [0:inf);
+    parameter real tau_lp = 5e-6 from (0:inf);
+    parameter real boost_w = 0.05 from (0:inf);
+
     real vsg, vsd, ipass, irep, on, tail, ibranch, ia, ib;
     real isink, incas, ipcas, qgate, qout;
+    real ibooster, ibcas, off, vplate, iplate;
 
     analog function real softplus;
         input x;
@@ -106,6 +120,7 @@ module ldo_model(vin, vss, vout, vref);
         qgate = cg_low * vsg + (cg_high - cg_low) * cg_w * softplus((vsg - cg_v) / cg_w);
         I(vin, gate) <+ ddt(qgate);
         I(gate, vout) <+ cgd * ddt(V(gate, vout));
+        I(gate, vss) <+ cgvss * ddt(V(gate, vss));
         I(gate, vss) <+ cdrive * ddt(V(gate, vss));
 
         // replica current, its power law below 1 and the bias block's clamp,
@@ -134,8 +149,26 @@ module ldo_model(vin, vss, vout, vref);
         I(node1, vss) <+ isink - ib - incas + cnode1 * ddt(V(node1, vss));
         I(node1, vout) <+ cc1 * ddt(V(node1, vout));
         I(node2, vss) <+ ipcas - ibranch + cnode2 * ddt(V(node2, vss));
-        I(node2, vout) <+ cc2 * ddt(V(node2, vout));
+        I(node2, vout) <+ cc2 * ddt(V(node2, vss) + V(vin, vout));
         I(gate, vss) <+ incas - ipcas;
+
+        // booster: its fixed sources into node2 and its twin's replica part on the mirror,
+        // which keep the fold balanced, and its cascode from the pass gate into node3
+        ibooster = on * (booster0 + booster1 * V(irep_f, vss) / 100e3);
+        ibcas = is_bcas * ekv(-V(node3, vss) / ut_bcas) * (1 - exp(-V(gate, vss) / swing));
+        I(node2, vss) <+ -on * booster0;
+        I(mirror, vss) <+ ibooster - on * booster0;
+        I(gate, vss) <+ ibcas;
+        I(node3, vss) <+ ibooster - ibcas + cnode3 * ddt(V(node3, vss));
+
+        // Cps's plate on vin, or on the low-passed vin with boost_off high
+        off = 0.5 * (1 + tanh((V(boost_off, vss) - V(vin, vss) / 2) / boost_w));
+        vplate = (1 - off) * V(vin, vss) + off * V(vin_lp, vss);
+        iplate = cps * ddt(vplate - V(node3, vss));
+        I(vin, node3) <+ (1 - off) * iplate;
+        I(vin_lp, node3) <+ off * iplate;
+        I(vin_lp, vin) <+ V(vin_lp, vin) / 1e6;
+        I(vin_lp, vss) <+ tau_lp / 1e6 * ddt(V(vin_lp, vss));
 
         // ladder with Cff
         I(vout, fb) <+ V(vout, fb) / rtop + cff * ddt(V(vout, fb));

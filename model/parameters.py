@@ -20,7 +20,7 @@ def nearest(values, target):
     return int(np.argmin(np.abs(np.log(values / target))))
 
 
-def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, vdd):
+def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, low_pass_corner, vdd):
     """Verilog-A parameters from the block simulations, and a short report of the main ones."""
     ipass = table["ipass"]
     if np.any(ipass <= 0) or np.any(np.diff(ipass) <= 0):
@@ -44,10 +44,15 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
 
     # gate: capacitance to vin and the Miller part to vout at the gate port; the drive node
     # from its transistors and wires, so that a capacitor misplaced on it is not taken in
+    # The part to vin moves the gate with the supply and the part to vss holds it back, so the
+    # two are kept apart for the supply paths.
     cgd = float(np.median(table["cgd"][used]))
-    gate = fit_capacitance("pass gate", table["vsg"][used], table["cgate"][used] - cgd)
+    gate = fit_capacitance("pass gate", table["vsg"][used], table["cgs"][used])
+    cgvss = float(np.median((table["cgate"] - table["cgs"])[used])) - cgd
     if cgd <= 0:
         raise FitError(f"pass gate to vout: {cgd:g} F")
+    if cgvss < -0.05 * float(np.median(table["cgate"][used])):
+        raise FitError(f"pass gate to vss: {cgvss:g} F")
 
     # replica and bias laws
     replica = fit_replica(ipass[used], table["irep"][used])
@@ -62,10 +67,17 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
     pcas = fit_source_driven("PMOS cascode", table["pcascode_out_id"][used],
                              (table["pcascode_out_gm"] + table["pcascode_out_gmbs"] + table["pcascode_out_gds"])[used])
 
+    # booster: its branch current against the replica's, and its cascode driven at the source
+    booster0, booster1 = fit_line("booster current", table["irep"][used], table["booster_id"][used], 0.15)
+    bcas = fit_source_driven("booster cascode", table["booster_id"][used],
+                             (table["booster_gm"] + table["booster_gmbs"] + table["booster_gds"])[used])
+
     # Cc1 and Cc2 as drawn: each MIM at its size, with the extracted plate-edge coupling of its cascode net
     mims = capacitor["mim"]
     cc1 = mims[0] + netlist.coupling(core, core.nets["cc1"], "vout")
     cc2 = mims[1] + netlist.coupling(core, core.nets["cc2"], "vout")
+    plate = netlist.booster_capacitor(core)[2]
+    cps = mims[2] + netlist.coupling(core, core.nets["bst"], plate)
 
     output = fit_capacitance("output capacitor", capacitor["v"], capacitor["c"])
     ibleed = -float(np.median(table["ibleed"]))
@@ -79,7 +91,7 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
         "is_pass": passing["is"], "vt_pass": passing["vt"], "ut_pass": passing["ut"],
         "lambda_pass": lam, "vdsat_pass": vdsat,
         "cg_low": gate["low"], "cg_high": gate["high"], "cg_v": gate["centre"], "cg_w": gate["width"],
-        "cgd": cgd, "cdrive": table["c_drive"],
+        "cgd": cgd, "cgvss": max(cgvss, 0.0), "cdrive": table["c_drive"],
         "rep_scale": replica["scale"], "rep_power": replica["power"], "rep_limit": replica["limit"],
         "tau_rep": 1 / (2 * math.pi * replica_corner),
         "tail0": tail0, "tail1": tail1, "branch0": branch0, "branch1": branch1,
@@ -89,6 +101,8 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
         "is_ncas": ncas["is"], "ut_ncas": ncas["ut"], "is_pcas": pcas["is"], "ut_pcas": pcas["ut"],
         "cc1": cc1, "cc2": cc2, "cnode1": table["c_cc1"], "cnode2": table["c_cc2"],
         "tau_soft": 1 / (2 * math.pi * soft_corner), "ibleed": ibleed,
+        "cps": cps, "cnode3": table["c_bst"], "is_bcas": bcas["is"], "ut_bcas": bcas["ut"],
+        "booster0": booster0, "booster1": booster1, "tau_lp": 1 / (2 * math.pi * low_pass_corner),
     }
     for name, value in parameters.items():
         if not math.isfinite(value):
@@ -97,6 +111,7 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
     report = {
         "cc1_pf": cc1 * 1e12, "cc2_pf": cc2 * 1e12, "cout_pf": float(np.interp(VOUT, capacitor["v"], capacitor["c"])) * 1e12,
         "gate_cap_4ma_pf": float(table["cgate"][reference]) * 1e12,
+        "gate_cap_vin_4ma_pf": float(table["cgs"][reference]) * 1e12,
         "drive_cap_pf": table["c_drive"] * 1e12,
         "drive_port_cap_4ma_pf": float(table["cdrive"][reference]) * 1e12,
         "pass_gm_4ma_ms": _pass_gm(passing, table["vsg"][reference]) * factor[0] * 1e3,
@@ -107,6 +122,8 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
         "replica_corner_mhz": replica_corner / 1e6,
         "ncascode_gm_4ma_ms": float((table["ncascode_out_gm"] + table["ncascode_out_gmbs"])[reference]) * 1e3,
         "pcascode_gm_4ma_ms": float((table["pcascode_out_gm"] + table["pcascode_out_gmbs"])[reference]) * 1e3,
+        "cps_pf": cps * 1e12, "booster_floor_ua": booster0 * 1e6, "booster_per_replica": booster1,
+        "plate_corner_khz": low_pass_corner / 1e3,
         "fit_error_pass_pct": passing["error"] * 100, "fit_error_replica_pct": replica["error"] * 100,
     }
     return parameters, report

@@ -3,9 +3,11 @@ time and size, and the output under the inductive link's supply ripple.
 
 Every figure here is a model figure, from the parameters that the sign-off's model bench
 fitted at each corner (its parameters.txt), and the ripple runs use them at supplies other
-than the corner's own. The model leaves out the amplifier's own supply paths (its bias
-and cascode gates follow vin through the bias block), so its ripple rejection at 1 MHz is
-optimistic against the transistors' psrr bench.
+than the corner's own. The model carries Cc2's path from the supply and the booster's,
+but leaves out the amplifier's other supply paths (its bias gates follow vin through the
+bias block). At tt and 10 uA it gives 55 dB at 1 MHz with the booster off and 30 dB with it
+on, against 4.4 and 13.9 dB on the schematic transistors (psrr bench), so its ripple figures
+at light load are no prediction of the transistors', and they were not traced further.
 """
 import argparse
 import math
@@ -49,12 +51,13 @@ def read_parameters(path):
     return parameters
 
 
-def deck(osdi, parameters, supply, load, stop, step, name):
+def deck(osdi, parameters, supply, load, stop, step, name, booster=True):
     card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return "\n".join([
         f"bidlo model record {name}", ".control", f"pre_osdi {osdi}", ".endc",
         f"vvin vin 0 {supply}", f"vref vref 0 dc {VREF}", f"iload vout 0 {load}",
-        "nldo vin 0 vout vref ldo", f".model ldo ldo_model {card}",
+        f"vboost boost_off 0 dc {0 if booster else 2}",
+        "nldo vin 0 vout vref boost_off ldo", f".model ldo ldo_model {card}",
         ".control", "set num_threads=1", "optran 0 0 0 1u 100u 0", f"tran {step} {stop} 0 {step}",
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat v(vin) v(vout)", ".endc", ".end", "",
     ])
@@ -89,12 +92,12 @@ def step_undershoot(time, vout, start):
     return max(before - vout[time >= start].min(), 0.0)
 
 
-def ripple(folder, osdi, parameters, supply, frequency, load, name):
+def ripple(folder, osdi, parameters, supply, frequency, load, booster, name):
     cycles = 40
     stop = 30e-6 + cycles / frequency
     source = f"dc {supply} sin({supply} {RIPPLE_V / 2} {frequency:g} 30u)"
     time, vout = simulate(folder, name, deck(osdi, parameters, source, f"dc {load}", stop,
-                                              f"{1 / frequency / 40:.4g}", name))
+                                              f"{1 / frequency / 40:.4g}", name, booster))
     return peak_to_peak(time, vout, stop - 20 / frequency) * 1e3
 
 
@@ -103,6 +106,11 @@ def peak_to_peak(time, vout, start):
     if window.sum() < 40 or start <= time[0]:
         raise RecordError(f"too few samples after {start:g} s")
     return float(np.ptp(vout[window]))
+
+
+def rejection(output_mv):
+    """Supply ripple over output ripple, in dB."""
+    return 20 * math.log10(RIPPLE_V * 1e3 / output_mv) if output_mv > 0 else float("inf")
 
 
 def plot(edges, steps, path):
@@ -144,8 +152,12 @@ def main(argv):
         for supply in RIPPLE_SUPPLIES:
             for frequency in RIPPLE_HZ:
                 for load in RIPPLE_LOADS:
-                    name = f"{corner}_ripple_{supply}_{frequency:.4g}_{load:g}".replace(".", "p")
-                    rows.append((corner, supply, frequency, load, ripple(work, osdi, parameters, supply, frequency, load, name)))
+                    figures = []
+                    for booster in (True, False):
+                        name = f"{corner}_ripple_{supply}_{frequency:.4g}_{load:g}_{'on' if booster else 'off'}"
+                        name = name.replace(".", "p")
+                        figures.append(ripple(work, osdi, parameters, supply, frequency, load, booster, name))
+                    rows.append((corner, supply, frequency, load, *figures))
 
     lines = ["Undershoot of a 10 uA to 4 mA step against its edge time, Verilog-A model (mV)", "",
              "| Edge (us) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -154,11 +166,12 @@ def main(argv):
               "| Step to (mA) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     lines += [f"| {size:g} | " + " | ".join(f"{steps[c][k]:.1f}" for c in CORNERS) + " |" for k, size in enumerate(STEPS_MA)]
     lines += ["", f"Output ripple under {RIPPLE_V * 1e3:g} mV peak to peak of supply ripple, Verilog-A model (mV peak to peak)",
-              "The model leaves out the amplifier's own supply paths, so these figures are optimistic at 1 MHz.", "",
-              "| Corner | Supply (V) | Ripple (MHz) | Load (mA) | Output (mV) | Rejection (dB) |", "|---|---|---|---|---|---|"]
-    for corner, supply, frequency, load, value in rows:
-        rejection = 20 * math.log10(RIPPLE_V * 1e3 / value) if value > 0 else float("inf")
-        lines.append(f"| {corner} | {supply:g} | {frequency / 1e6:g} | {load * 1e3:g} | {value:.3f} | {rejection:.1f} |")
+              "The model leaves out the amplifier's bias paths from the supply, so these figures are optimistic at 1 MHz.", "",
+              "| Corner | Supply (V) | Ripple (MHz) | Load (mA) | Output, booster on (mV) | Rejection (dB) "
+              "| Output, booster off (mV) | Rejection (dB) |", "|---|---|---|---|---|---|---|---|"]
+    for corner, supply, frequency, load, on, off in rows:
+        cells = " | ".join(f"{value:.3f} | {rejection(value):.1f}" for value in (on, off))
+        lines.append(f"| {corner} | {supply:g} | {frequency / 1e6:g} | {load * 1e3:g} | {cells} |")
     (out / "model_records.md").write_text("\n".join(lines) + "\n")
     plot(edges, steps, out / "model_undershoot.png")
     print("\n".join(lines))

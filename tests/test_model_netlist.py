@@ -11,7 +11,7 @@ def core(cases):
 
 
 def test_roles_found_by_ports_whatever_the_net_names(core):
-    assert core.nets == {"cc1": "n7", "cc2": "n13", "mirror": "n9", "tail": "tail"}
+    assert core.nets == {"cc1": "n7", "cc2": "n13", "bst": "n20", "mirror": "n9", "tail": "tail"}
     names = {role: [d.name for d in devices] for role, devices in core.roles.items()}
     assert names["pass"] == ["x0", "x1"]
     assert names["replica"] == ["x2"]
@@ -19,6 +19,40 @@ def test_roles_found_by_ports_whatever_the_net_names(core):
     assert names["sink_out"] == ["x8"] and names["sink_mirror"] == ["x7"]
     assert names["ncascode_out"] == ["x10"] and names["pcascode_out"] == ["x12"]
     assert names["source_out"] == ["x14"]
+    assert names["booster"] == ["x18"] and names["ncascode_mirror"] == ["x9"]
+    assert names["pcascode_mirror"] == ["x11"]
+
+
+def test_booster_capacitor_and_its_low_pass(core):
+    assert netlist.booster_capacitor(core) == (22.23, 22.23, "n23")
+    chain, capacitor, end = netlist.plate_low_pass(core, "n23")
+    assert [line.split()[0] for line in chain] == ["X25", "X26"]
+    assert capacitor.name == "x27" and end == "n25"
+    assert netlist.coupling(core, "n20", "n23") == pytest.approx(8e-15)
+
+
+def test_low_pass_deck_renames_only_the_chain_ends(core):
+    deck = blocks.low_pass_deck([".include cells.spice"], core, 1.8)
+    assert "X25 top n26 0 sky130_fd_pr__res_xhigh_po" in deck
+    assert "X26 end n26 0 sky130_fd_pr__res_xhigh_po" in deck
+    assert "X27 0 end 0 0 sky130_fd_pr__nfet_01v8" in deck
+    assert "vtop top 0 dc 1.8 ac 1" in deck
+
+
+def test_broken_low_pass_fails(cases):
+    text = (cases / "model_core.spice").read_text()
+    core = netlist.read_core(text.replace("X26 n25 n26", "X26 n24 n26"))
+    with pytest.raises(NetlistError):
+        netlist.plate_low_pass(core, "n23")
+    core = netlist.read_core(text.replace("X27 vss n25 vss vss", "X27 vss n26 vss vss"))
+    with pytest.raises(NetlistError):
+        netlist.plate_low_pass(core, "n23")
+
+
+def test_missing_booster_fails(cases):
+    text = (cases / "model_core.spice").read_text()
+    with pytest.raises(NetlistError):
+        netlist.read_core(text.replace("X22 n20 n23 sky130_fd_pr__cap_mim_m3_1", "X22 n20 vout sky130_fd_pr__cap_mim_m3_1"))
 
 
 def test_compensation_and_plate_coupling(core):

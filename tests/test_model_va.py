@@ -20,7 +20,7 @@ def operating_point(folder, osdi, rtop, rbot, load):
     deck.write_text("\n".join([
         "model operating point", ".control", f"pre_osdi {osdi}", ".endc",
         "vvin vin 0 1.8", "vref vref 0 0.6", f"iload vout 0 {load}",
-        "nldo vin 0 vout vref ldo", f".model ldo ldo_model rtop={rtop} rbot={rbot}",
+        "nldo vin 0 vout vref 0 ldo", f".model ldo ldo_model rtop={rtop} rbot={rbot}",
         ".control", "set num_threads=1", "optran 0 0 0 1u 100u 0", "tran 10n 2u",
         "set wr_singlescale", "set wr_vecnames", "wrdata op.dat v(vout)", ".endc", ".end", "",
     ]))
