@@ -8,7 +8,7 @@ from .loop import margins, tian_loop_gain
 from .noise import noise as output_noise
 from .ring import ring
 from .signals import (
-    at_log_frequency, crossings, first_crossing, highest, lowest, settling_time,
+    at_log_frequency, clip, crossings, first_crossing, highest, lowest, settling_time,
     step_edges, time_mean,
 )
 
@@ -95,18 +95,38 @@ def loadstep(folder):
     ]
 
 
+PSRR_POINTS = [("1k", 1e3), ("100k", 1e5), ("1meg", 1e6)]
+
+
+def booster_state(folder, name, off):
+    """Operating point of one booster state, checked, with boost_off on the side that the state needs."""
+    trace = checked_trace(folder, name, settled=True)
+    level = column(trace, "v(boost_off)", name)[0]
+    supply = trace["v(vin)"][0]
+    if (level > supply / 2) != off:
+        state = "high" if off else "low"
+        raise MeasureError(f"{name}: boost_off is at {level:.4g} V with vin = {supply:.4g} V, not {state}")
+
+
+def rejection_db(trace, name):
+    gain = column(trace, name, "psrr.dat")
+    if np.any(gain <= 0):
+        raise MeasureError(f"psrr.dat: {name} is not a positive magnitude")
+    return -20 * np.log10(gain)
+
+
 def psrr(folder):
-    checked_trace(folder, "op.dat", settled=True)
+    booster_state(folder, "op.dat", off=False)
+    booster_state(folder, "op_off.dat", off=True)
     trace = read_wrdata(folder / "psrr.dat")
     frequency = scale(trace, "frequency", "psrr.dat", strict=True)
-    gain = column(trace, "gain", "psrr.dat")
-    if np.any(gain <= 0):
-        raise MeasureError("psrr.dat: gain is not a positive magnitude")
-    rejection = -20 * np.log10(gain)
-    return [
-        (name, at_log_frequency(frequency, rejection, point))
-        for name, point in [("psrr_1k_db", 1e3), ("psrr_100k_db", 1e5), ("psrr_1meg_db", 1e6)]
-    ]
+    on = rejection_db(trace, "gain")
+    off = rejection_db(trace, "gain_off")
+
+    figures = [(f"psrr_{name}_db", at_log_frequency(frequency, on, point)) for name, point in PSRR_POINTS]
+    figures += [(f"psrr_{name}_off_db", at_log_frequency(frequency, off, point)) for name, point in PSRR_POINTS]
+    values = dict(figures)
+    return figures + [("boost_gain_1meg_db", values["psrr_1meg_db"] - values["psrr_1meg_off_db"])]
 
 
 def startup(folder):
@@ -116,6 +136,119 @@ def startup(folder):
     final = vout[-1]
     settle = time[0] + settling_time(time, vout, final, 0.01 * abs(final), time[0], time[-1])
     return [("settle_us", settle * 1e6), ("peak_v", vout.max())]
+
+
+SETTLED = 1e-6
+LINE_STEP = 0.3
+LINE_EDGE = 2e-6
+
+
+def edge_times(facts, source):
+    """Start times of the supply edges, from the lines 'edge TIME' of a bench's text file, in order."""
+    only_keys(facts, {"edge"}, source)
+    times = []
+    for _, fields in facts:
+        if len(fields) != 1:
+            raise MeasureError(f"{source}: 'edge' needs one field")
+        try:
+            times.append(float(fields[0]))
+        except ValueError:
+            raise MeasureError(f"{source}: unreadable time in 'edge' line")
+    if not times:
+        raise MeasureError(f"{source}: no edge line")
+    return sorted(times)
+
+
+def line_deviation(time, vin, vout, edges):
+    """Largest move of vout from its settled level before each supply edge, up to the next edge.
+
+    Returns the worst over the rising edges and the worst over the falling ones.
+    vin must be still for 1 us before each edge and move by at least 0.3 V within 2 us of its start.
+    """
+    worst = {}
+    for start, end in zip(edges, edges[1:] + [time[-1]]):
+        if start - SETTLED < time[0] or not start < end <= time[-1]:
+            raise MeasureError(f"line.dat: edge at {start:.4g} s leaves no microsecond before it or no time after it")
+        supply = np.interp([start, min(start + LINE_EDGE, end)], time, vin)
+        move = supply[1] - supply[0]
+        if abs(move) < LINE_STEP:
+            raise MeasureError(
+                f"line.dat: vin moves {move * 1e3:.3g} mV within {LINE_EDGE * 1e6:g} us of the edge at {start:.4g} s"
+            )
+        if np.ptp(clip(time, vin, start - SETTLED, start)[1]) > 0.01 * abs(move):
+            raise MeasureError(f"line.dat: vin is not still before the edge at {start:.4g} s")
+
+        level = time_mean(time, vout, start - SETTLED, start)
+        deviation = max(highest(time, vout, start, end) - level, level - lowest(time, vout, start, end))
+        drift = np.ptp(clip(time, vout, start - SETTLED, start)[1])
+        if drift > max(0.1 * deviation, 1e-4):
+            raise MeasureError(
+                f"line.dat: vout moves {drift * 1e3:.3g} mV in the microsecond before the edge at {start:.4g} s, "
+                f"against {deviation * 1e3:.3g} mV after it, so it was not settled"
+            )
+        direction = "rise" if move > 0 else "fall"
+        worst[direction] = max(worst.get(direction, 0.0), deviation)
+    if set(worst) != {"rise", "fall"}:
+        raise MeasureError("line.dat: needs a rising and a falling supply edge")
+    return worst["rise"], worst["fall"]
+
+
+def line(folder):
+    edges = edge_times(read_facts(folder / "line.txt"), "line.txt")
+    trace = checked_trace(folder, "line.dat")
+    time = scale(trace, "time", "line.dat")
+    vout = column(trace, "v(vout)", "line.dat")
+    rise, fall = line_deviation(time, trace["v(vin)"], vout, edges)
+    return [("line_mv", max(rise, fall) * 1e3), ("line_rise_mv", rise * 1e3), ("line_fall_mv", fall * 1e3)]
+
+
+FULL_LOAD = 4e-3
+NO_LOAD = 1e-6
+
+
+def booster_toggles(time, vin, switch, load):
+    """Rise and fall times of each boost_off pulse, checked to include one at no load and one at 4 mA."""
+    level = switch - vin / 2
+    pulses = []
+    for rise in crossings(time, level, 0.0, +1):
+        pulses.append((rise, first_crossing(time, level, 0.0, -1, rise, "boost_off")))
+    if not pulses:
+        raise MeasureError("modes.dat: boost_off never rises above vin/2")
+    loads = [float(np.interp(rise, time, load)) for rise, _ in pulses]
+    if not any(abs(current) <= NO_LOAD for current in loads):
+        raise MeasureError("modes.dat: boost_off is never raised at no load")
+    if not any(current >= FULL_LOAD * (1 - 1e-3) for current in loads):
+        raise MeasureError("modes.dat: boost_off is never raised at 4 mA")
+    return pulses
+
+
+def toggle_deviation(time, vout, pulses):
+    """Largest move of vout from its level before each boost_off pulse, over the pulse and as long again after it."""
+    worst = 0.0
+    for rise, fall in pulses:
+        if rise - SETTLED < time[0]:
+            raise MeasureError(f"modes.dat: boost_off rises at {rise:.4g} s, with no settled microsecond before")
+        end = min(fall + (fall - rise), time[-1])
+        level = time_mean(time, vout, rise - SETTLED, rise)
+        worst = max(worst, highest(time, vout, rise, end) - level, level - lowest(time, vout, rise, end))
+    return worst
+
+
+def modes(folder):
+    trace = checked_trace(folder, "modes.dat")
+    time = scale(trace, "time", "modes.dat")
+    vout = column(trace, "v(vout)", "modes.dat")
+    load = column(trace, "iload", "modes.dat")
+    switch = column(trace, "v(boost_off)", "modes.dat")
+    if abs(load[0]) > NO_LOAD or load.max() < FULL_LOAD * (1 - 1e-3):
+        raise MeasureError(
+            f"modes.dat: load runs from {load[0]:.3g} to at most {load.max():.3g} A, not from 0 to 4 mA"
+        )
+    pulses = booster_toggles(time, trace["v(vin)"], switch, load)
+    return [
+        ("mode_mv", np.abs(vout - VOUT_NOMINAL).max() * 1e3),
+        ("toggle_mv", toggle_deviation(time, vout, pulses) * 1e3),
+    ]
 
 
 def named_net(facts, key, source):
@@ -349,6 +482,8 @@ BENCHES = {
     "stability": stability,
     "loadstep": loadstep,
     "psrr": psrr,
+    "line": line,
+    "modes": modes,
     "startup": startup,
     "testsink": testsink,
     "observe": observe,

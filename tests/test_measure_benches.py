@@ -140,31 +140,100 @@ def test_loadstep_with_the_load_sign_swapped_fails(tmp_path):
 
 # psrr
 
-def write_psrr(folder, top=1e8):
-    frequency = np.logspace(2, np.log10(top), int(20 * (np.log10(top) - 2)) + 1)
-    gain = 1e-3 * np.sqrt(1 + (frequency / 1e3) ** 2)
-    write_wrdata(folder / "psrr.dat", {"frequency": frequency, "gain": gain})
+PSRR_FREQUENCY = np.logspace(2, 8, 121)
+
+
+def booster_gains(frequency):
+    """Booster on: one zero at 1 kHz. Booster off: a second zero at 100 kHz, 20.04 dB worse at 1 MHz."""
+    on = 1e-3 * np.sqrt(1 + (frequency / 1e3) ** 2)
+    return on, on * np.sqrt(1 + (frequency / 1e5) ** 2)
+
+
+def write_psrr(folder, cases, top=1e8, swapped=False, states=("op_booster_on.dat", "op_booster_off.dat")):
+    for name, state in zip(["op.dat", "op_off.dat"], states):
+        if state is not None:
+            shutil.copy(cases / state, folder / name)
+    frequency = PSRR_FREQUENCY[PSRR_FREQUENCY <= top * (1 + 1e-9)]
+    on, off = booster_gains(frequency)
+    if swapped:
+        on, off = off, on
+    write_wrdata(folder / "psrr.dat", {"frequency": frequency, "gain": on, "gain_off": off})
 
 
 def test_psrr_points(tmp_path, cases):
-    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
-    write_psrr(tmp_path)
+    write_psrr(tmp_path, cases)
     result = figures("psrr", tmp_path)
     assert result["psrr_1k_db"] == pytest.approx(60 - 10 * np.log10(2), abs=0.01)
     assert result["psrr_100k_db"] == pytest.approx(20.0, abs=0.01)
     assert result["psrr_1meg_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["psrr_1k_off_db"] == pytest.approx(60 - 10 * np.log10(2), abs=0.01)
+    assert result["psrr_100k_off_db"] == pytest.approx(20 - 10 * np.log10(2), abs=0.01)
+    assert result["psrr_1meg_off_db"] == pytest.approx(-10 * np.log10(101), abs=0.01)
+    assert result["boost_gain_1meg_db"] == pytest.approx(10 * np.log10(101), abs=0.01)
+
+
+def test_psrr_booster_that_loses_has_a_negative_gain(tmp_path, cases):
+    write_psrr(tmp_path, cases, swapped=True)
+    result = figures("psrr", tmp_path)
+    assert result["psrr_1meg_db"] == pytest.approx(-10 * np.log10(101), abs=0.01)
+    assert result["psrr_1meg_off_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["boost_gain_1meg_db"] == pytest.approx(-10 * np.log10(101), abs=0.01)
 
 
 def test_psrr_short_sweep_fails(tmp_path, cases):
-    shutil.copy(cases / "op_point.dat", tmp_path / "op.dat")
-    write_psrr(tmp_path, top=1e5)
+    write_psrr(tmp_path, cases, top=1e5)
     with pytest.raises(MeasureError, match="outside the sweep"):
         figures("psrr", tmp_path)
 
 
-def test_psrr_without_operating_point_fails(tmp_path):
-    write_psrr(tmp_path)
-    with pytest.raises(MeasureError, match="op.dat"):
+@pytest.mark.parametrize("states", [(None, "op_booster_off.dat"), ("op_booster_on.dat", None)])
+def test_psrr_without_an_operating_point_fails(tmp_path, cases, states):
+    write_psrr(tmp_path, cases, states=states)
+    with pytest.raises(MeasureError, match="missing"):
+        figures("psrr", tmp_path)
+
+
+@pytest.mark.parametrize("states", [
+    ("op_booster_off.dat", "op_booster_off.dat"), ("op_booster_on.dat", "op_booster_on.dat"),
+    ("op_booster_off.dat", "op_booster_on.dat"),
+])
+def test_psrr_with_the_booster_in_the_wrong_state_fails(tmp_path, cases, states):
+    write_psrr(tmp_path, cases, states=states)
+    with pytest.raises(MeasureError, match="boost_off"):
+        figures("psrr", tmp_path)
+
+
+def test_psrr_false_operating_point_fails(tmp_path, cases):
+    write_psrr(tmp_path, cases)
+    write_wrdata(tmp_path / "op_off.dat", {"vin": [1.8], "v(vin)": [1.8], "v(vout)": [300.0], "v(boost_off)": [1.8]})
+    with pytest.raises(MeasureError, match="v\\(vout\\)"):
+        figures("psrr", tmp_path)
+
+
+def test_psrr_without_the_booster_off_run_fails(tmp_path, cases):
+    write_psrr(tmp_path, cases)
+    frequency = PSRR_FREQUENCY
+    write_wrdata(tmp_path / "psrr.dat", {"frequency": frequency, "gain": booster_gains(frequency)[0]})
+    with pytest.raises(MeasureError, match="gain_off"):
+        figures("psrr", tmp_path)
+
+
+def test_psrr_garbled_sweep_fails(tmp_path, cases):
+    write_psrr(tmp_path, cases)
+    lines = (tmp_path / "psrr.dat").read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "psrr.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="unreadable number"):
+        figures("psrr", tmp_path)
+
+
+def test_psrr_zero_gain_fails(tmp_path, cases):
+    write_psrr(tmp_path, cases)
+    frequency = PSRR_FREQUENCY
+    on, off = booster_gains(frequency)
+    off[60] = 0.0
+    write_wrdata(tmp_path / "psrr.dat", {"frequency": frequency, "gain": on, "gain_off": off})
+    with pytest.raises(MeasureError, match="positive"):
         figures("psrr", tmp_path)
 
 
@@ -332,6 +401,16 @@ def test_command_failure_prints_no_figure(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "v(vout)" in result.stderr
+
+
+def test_command_prints_the_psrr_rows_names(tmp_path, cases):
+    write_psrr(tmp_path, cases)
+    result = post("psrr", tmp_path)
+    assert result.returncode == 0
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "psrr_1k_db", "psrr_100k_db", "psrr_1meg_db", "psrr_1k_off_db", "psrr_100k_off_db", "psrr_1meg_off_db",
+        "boost_gain_1meg_db",
+    ]
 
 
 def test_command_without_a_run_folder_fails(tmp_path):
