@@ -37,6 +37,21 @@ DESIGN = dict(
     # bleed holds a standing current through the pass device
     tail_fixed=0.38e-6, tail_gain=6.0, cascode_fixed=1.0e-6, cascode_gain=7.0,
     standing=8e-6,
+    pass_ad=11.6, pass_pd=82.9,
+
+    # bias network
+    replica_cascode_w=4.0, replica_cascode_l=0.5, replica_diode_w=12.0, replica_diode_l=1.0,
+    filter_side=31.5, mirror_units=4,
+    ncascode_bias_w=1.5, ncascode_bias_l=1.0, pcascode_bias_w=8.0, pcascode_bias_l=2.0,
+
+    # psrr booster; each side carries two bench (or pref) units plus irep
+    cps_side=22.23,
+    boost_cascode_w=5.0, boost_cascode_l=1.0,
+    boost_source_w=2.0, boost_source_l=3.5, boost_source_cascode_w=16.0, boost_source_cascode_l=0.5,
+    boost_sink_w=2.0, boost_sink_l=6.0, boost_load_w=12.0, boost_load_l=1.0,
+    switch_w=2.0, switch_l=0.15,
+    lowpass_w=0.35, lowpass_l=68.0, lowpass_cap_w=64.0, lowpass_cap_l=10.0,
+    boost_fixed=0.5e-6,
 )
 
 # the 1.2 um replica finger carries more current a micron than the 8 um pass
@@ -49,8 +64,12 @@ FB_WIRE = 30e-15
 PLATE = 0.0856e-15            # F/um2, met4 over the MIM's met3 plate, which the extraction adds
 JUNCTION = 1.0e-15            # F/um2, drain bottom plate
 POLY_CAP = 0.106e-15          # F/um2, poly resistor to substrate
+SIDEWALL = 0.11e-15           # F/um, pass drain perimeter at 0.6 V reverse bias, from its capbd at tt
+GATE_OXIDE = 7.8e-15          # F/um2, nfet_01v8 in inversion (the low-pass capacitor)
+SWITCH_RES = 1.5e3            # xpon and xpoff with the gate at vss, from the operating point at tt
 EDGE_TIME = 0.1e-6            # tail current's share of the gate charge in the undershoot
 RAMP_TIME = 10e-6
+CLAMP_HEADROOM = 0.2          # V left across the replica and xmrc, both in triode, once the clamp bites
 
 CORNERS = {
     "tt": dict(vin=1.8, res=2000.0, clamp_res=319.0, mim=2.0e-15, mim_dw=0.15, poly=1.0),
@@ -61,7 +80,7 @@ CORNERS = {
 
 def netlist_checks(d):
     """Instance, parameter and value that ip/ must carry."""
-    return [
+    checks = [
         ("ldo_core", "xmp1", "w", d["pass_w"] / d["pass_units"]), ("ldo_core", "xmp1", "l", d["pass_l"]),
         ("ldo_core", "xmp1", "nf", d["pass_w"] / d["pass_units"] / d["pass_finger"]),
         ("ldo_core", f"xmp{d['pass_units']}", "w", d["pass_w"] / d["pass_units"]),
@@ -77,11 +96,42 @@ def netlist_checks(d):
         ("ldo_ladder", "xrt1", "w", d["unit_w"]), ("ldo_ladder", "xrt1", "l", d["unit_l"]),
         ("ldo_ladder", "xrb8", "w", d["unit_w"]), ("ldo_ladder", "xrb8", "l", d["unit_l"]),
         ("ldo_bias", "xr1", "w", d["clamp_w"]), ("ldo_bias", "xr1", "l", d["clamp_l"]),
+        ("ldo_core", "xmp1", "ad", d["pass_ad"]), ("ldo_core", "xmp1", "pd", d["pass_pd"]),
+        ("ldo_core", "xmrc", "w", d["replica_cascode_w"]), ("ldo_core", "xmrc", "l", d["replica_cascode_l"]),
+        ("ldo_bias", "xr2", "w", d["clamp_w"]), ("ldo_bias", "xr2", "l", d["clamp_l"]),
+        ("ldo_bias", "xcf", "w", d["filter_side"]),
+        ("ldo_bias", "xp4", "w", d["tail_w"] / d["mirror_units"]), ("ldo_bias", "xp4", "l", d["tail_l"]),
+        ("ldo_bias", "xp8", "w", d["source_w"] / d["mirror_units"]), ("ldo_bias", "xp8", "l", d["source_l"]),
+        ("ldo_bias", "xp5", "w", d["source_w"] / d["mirror_units"]), ("ldo_bias", "xp5", "l", d["source_l"]),
+        ("ldo_bias", "xn4", "w", d["ncascode_bias_w"]), ("ldo_bias", "xn4", "l", d["ncascode_bias_l"]),
+        ("ldo_bias", "xn5", "w", d["ncascode_bias_w"]), ("ldo_bias", "xn5", "l", d["ncascode_bias_l"]),
+        ("ldo_bias", "xp6", "w", d["pcascode_bias_w"]), ("ldo_bias", "xp6", "l", d["pcascode_bias_l"]),
+        ("ldo_core", "xcps", "w", d["cps_side"]), ("ldo_core", "xcps", "l", d["cps_side"]),
     ]
+    for instance in ("xmb", "xmbt"):
+        checks += [("ldo_core", instance, "w", d["boost_cascode_w"]), ("ldo_core", instance, "l", d["boost_cascode_l"])]
+    for instance in ("xmbs1", "xmbs2", "xmts1", "xmts2"):
+        checks += [("ldo_core", instance, "w", d["boost_source_w"]), ("ldo_core", instance, "l", d["boost_source_l"])]
+    for instance in ("xmbc", "xmtc"):
+        checks += [("ldo_core", instance, "w", d["boost_source_cascode_w"]),
+                   ("ldo_core", instance, "l", d["boost_source_cascode_l"])]
+    for instance in ("xmbk1", "xmbk2", "xmtk1", "xmtk2"):
+        checks += [("ldo_core", instance, "w", d["boost_sink_w"]), ("ldo_core", instance, "l", d["boost_sink_l"])]
+    for instance in ("xmbf", "xmtf"):
+        checks += [("ldo_core", instance, "w", d["boost_load_w"]), ("ldo_core", instance, "l", d["boost_load_l"])]
+    for instance in ("xpon", "xpoff"):
+        checks += [("ldo_core", instance, "w", d["switch_w"]), ("ldo_core", instance, "l", d["switch_l"])]
+    for instance in ("xrlp", "xrlp2"):
+        checks += [("ldo_core", instance, "w", d["lowpass_w"]), ("ldo_core", instance, "l", d["lowpass_l"])]
+    checks += [("ldo_core", "xclp", "w", d["lowpass_cap_w"]), ("ldo_core", "xclp", "l", d["lowpass_cap_l"])]
+    unit = d["replica_diode_w"] / d["mirror_units"]
+    for instance in ["xn2a", "xn2d", "xn3a", "xn3f", "xn6a", "xn6g"]:
+        checks += [("ldo_bias", instance, "w", unit), ("ldo_bias", instance, "l", d["replica_diode_l"])]
+    return checks
 
 
-def netlist_values(cell):
-    text = (ROOT / "ip" / f"{cell}.spice").read_text()
+def netlist_values(cell, folder=ROOT / "ip"):
+    text = (pathlib.Path(folder) / f"{cell}.spice").read_text()
     values = {}
     for line in text.splitlines():
         words = line.split()
@@ -90,11 +140,12 @@ def netlist_values(cell):
     return values
 
 
-def check_netlist(d=DESIGN):
+def check_netlist(d=DESIGN, folder=ROOT / "ip"):
     cells = {}
     wrong = []
     for cell, instance, key, value in netlist_checks(d):
-        cells.setdefault(cell, netlist_values(cell))
+        if cell not in cells:
+            cells[cell] = netlist_values(cell, folder)
         found = cells[cell].get(instance, {}).get(key)
         if found is None or not math.isclose(found, value, rel_tol=1e-6):
             wrong.append(f"{cell} {instance} {key} = {found}, loop.py has {value:g}")
@@ -106,10 +157,15 @@ def mim(side, corner):
     return c["mim"] * (side + c["mim_dw"]) ** 2
 
 
+def xhigh_po(corner, width, length):
+    weff = width - 0.056
+    return CORNERS[corner]["res"] * (length - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
+
+
 def ladder(corner, d=DESIGN):
     c = CORNERS[corner]
     weff = d["unit_w"] - 0.056
-    unit = c["res"] * (d["unit_l"] - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)
+    unit = xhigh_po(corner, d["unit_w"], d["unit_l"])
     poly = d["units_a_half"] * POLY_CAP * c["poly"] * weff * (d["unit_l"] + 2.08)
     return d["units_a_half"] * unit, poly
 
@@ -161,155 +217,352 @@ def span(table, length):
     return max(a[0], b[0]), min(a[1], b[1])
 
 
+def clamp_resistance(corner, d=DESIGN):
+    c = CORNERS[corner]
+    return c["clamp_res"] * d["clamp_l"] / (d["clamp_w"] - 0.001 - 0.0672 * (0.69 - d["clamp_w"]))
+
+
 def bias(corner, pass_current, d=DESIGN):
-    """Replica, tail and cascode branch currents for a pass current."""
+    """Replica, tail, cascode branch and booster currents for a pass current."""
     c = CORNERS[corner]
     replica = pass_current * d["replica_w"] * NARROW / d["pass_w"]
-    clamp_res = c["clamp_res"] * d["clamp_l"] / (d["clamp_w"] - 0.001 - 0.0672 * (0.69 - d["clamp_w"]))
-    diode_vgs = operating("nfet_01v8", corner, 1.0, max(replica, 1e-9), 12.0)["vgs"]
-    clamp = max(c["vin"] - diode_vgs - 0.2, 0.0) / clamp_res
+    diode_vgs = operating("nfet_01v8", corner, d["replica_diode_l"], max(replica, 1e-9), d["replica_diode_w"])["vgs"]
+    clamp = max(c["vin"] - diode_vgs - CLAMP_HEADROOM, 0.0) / clamp_resistance(corner, d)
+    clamped = replica > clamp
     replica = min(replica, clamp)
-    return dict(replica=replica, tail=d["tail_fixed"] + d["tail_gain"] * replica,
-                cascode=d["cascode_fixed"] + d["cascode_gain"] * replica)
+    return dict(replica=replica, clamped=clamped, tail=d["tail_fixed"] + d["tail_gain"] * replica,
+                cascode=d["cascode_fixed"] + d["cascode_gain"] * replica,
+                boost=d["boost_fixed"] + replica * d["boost_load_w"] / d["replica_diode_w"])
 
 
-def circuit(corner, load, cout, cc2=True, d=DESIGN):
+def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
+    """Small-signal values at one corner and load; wiring adds the extracted core's parasitics."""
     c = CORNERS[corner]
+    gate_wire, fb_wire, plate = (GATE_WIRE, FB_WIRE, PLATE) if wiring else (0.0, 0.0, 0.0)
     r_half, poly = ladder(corner, d)
     pass_current = load + VOUT / (2 * r_half) + d["standing"]
     b = bias(corner, pass_current, d)
     half = b["tail"] / 2
-    cascode = b["cascode"]
-    sink = cascode + half
+    boost = b["boost"]
+    units = d["mirror_units"]
+
+    # the booster's load part comes out of the nmos cascodes, and its pref units
+    # add to the pmos cascodes
+    ncascode = b["cascode"] - (boost - d["boost_fixed"])
+    pcascode = b["cascode"] + d["boost_fixed"]
+    sink = ncascode + half
 
     mp = operating("pfet_01v8", corner, d["pass_l"], pass_current, d["pass_w"])
+    m0 = operating("pfet_01v8_lvt", corner, d["tail_l"], b["tail"] / units, d["tail_w"] / units)
     m1 = operating("pfet_01v8_lvt", corner, d["pair_l"], half, d["pair_w"])
     m2 = operating("nfet_01v8", corner, d["sink_l"], sink, d["sink_w"])
-    m3 = operating("nfet_01v8_lvt", corner, d["ncascode_l"], cascode, d["ncascode_w"])
-    m4 = operating("pfet_01v8_lvt", corner, d["pcascode_l"], cascode, d["pcascode_w"])
-    m5 = operating("pfet_01v8", corner, d["source_l"], cascode, d["source_w"])
+    m3 = operating("nfet_01v8_lvt", corner, d["ncascode_l"], ncascode, d["ncascode_w"])
+    m4 = operating("pfet_01v8_lvt", corner, d["pcascode_l"], pcascode, d["pcascode_w"])
+    m5 = operating("pfet_01v8", corner, d["source_l"], b["cascode"] / units, d["source_w"] / units)
 
-    cc = mim(d["cc_side"], corner) + PLATE * d["cc_side"] ** 2
+    # booster
+    mb = operating("nfet_01v8_lvt", corner, d["boost_cascode_l"], boost, d["boost_cascode_w"])
+    mk = operating("nfet_01v8", corner, d["boost_sink_l"], d["boost_fixed"] / 2, d["boost_sink_w"])
+    mf = operating("nfet_01v8", corner, d["boost_load_l"], boost - d["boost_fixed"], d["boost_load_w"])
+    ms = operating("pfet_01v8", corner, d["boost_source_l"], d["boost_fixed"] / 2, d["boost_source_w"])
+    mc = operating("pfet_01v8_lvt", corner, d["boost_source_cascode_l"], d["boost_fixed"],
+                   d["boost_source_cascode_w"])
+
+    # bias network: replica, its diode, and the cascode diodes
+    replica = b["replica"]
+    mrc = operating("pfet_01v8_lvt", corner, d["replica_cascode_l"], replica, d["replica_cascode_w"])
+    mr = operating("nfet_01v8", corner, d["replica_diode_l"], replica, d["replica_diode_w"])
+    mn = operating("nfet_01v8", corner, d["ncascode_bias_l"], b["cascode"] / units, d["ncascode_bias_w"])
+    mq = operating("pfet_01v8_lvt", corner, d["pcascode_bias_l"], b["cascode"] / units, d["pcascode_bias_w"])
+
+    cc = mim(d["cc_side"], corner) + plate * d["cc_side"] ** 2
     junction = JUNCTION * 0.29
+    diode_unit = mr["cgg"] / units
     return dict(
         corner=corner, load=load, cout=cout, pass_current=pass_current, bias=b,
         gm1=m1["gm"], gds1=m1["gds"], gm2=m2["gm"], gds2=m2["gds"],
-        gm3=m3["gm"], gds3=m3["gds"], gm4=m4["gm"], gds4=m4["gds"], gds5=m5["gds"],
+        gm3=m3["gm"], gds3=m3["gds"], gm4=m4["gm"], gds4=m4["gds"],
+        gm5=units * m5["gm"], gds5=units * m5["gds"],
         gmp=mp["gm"], gdsp=mp["gds"], vsg=mp["vgs"],
-        c1=mp["cgs"] + (mp["cgg"] - mp["cgs"] - mp["cgd"]) + GATE_WIRE,
-        cgd=mp["cgd"],
+        c1=mp["cgg"] - mp["cgd"] + gate_wire, c_gate_vin=mp["cgg"] - mp["cgd"], c_gate=gate_wire,
+        cgd=mp["cgd"], c_drain=d["pass_units"] * (JUNCTION * d["pass_ad"] + SIDEWALL * d["pass_pd"]),
         cc1=cc, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
-        c_fold=m1["cgd"] + m2["cgd"] + junction * (d["pair_w"] + d["sink_w"]),
-        c_mirror=2 * m2["cgg"] + m3["cgd"],
-        c_cc1=m1["cgd"] + m2["cgd"] + m3["cgs"] + junction * (d["pair_w"] + d["sink_w"] + d["ncascode_w"]),
-        c_cc2=m4["cgs"] + m5["cgd"] + junction * (d["source_w"] + d["pcascode_w"]),
-        c_drive=m3["cgd"] + m4["cgd"] + junction * (d["ncascode_w"] + d["pcascode_w"]),
-        c_in=m1["cgg"] + FB_WIRE, c_tap=poly / 2, c_top=poly / 2,
+        c_fold=m1["cgd"] + m2["cgd"] + junction * d["sink_w"],
+        c_pair_drain=junction * d["pair_w"],
+        c_mirror=2 * m2["cgg"], c_ncascode_gate_drain=m3["cgd"],
+        c_cc1=m1["cgd"] + m2["cgd"] + junction * (d["sink_w"] + d["ncascode_w"]),
+        c_ncascode_gate_source=m3["cgs"],
+        c_pcascode_gate_source=m4["cgs"], c_source_drain=units * m5["cgd"],
+        c_source_junction=junction * (d["source_w"] + d["pcascode_w"]),
+        c_drive=junction * d["ncascode_w"],
+        c_pcascode_gate_drain=m4["cgd"], c_pcascode_drain_junction=junction * d["pcascode_w"],
+        c_in=m1["cgd"] + fb_wire, c_pair_gate=m1["cgg"] - m1["cgd"], c_tap=poly / 2, c_top=poly / 2,
         g_top=1 / r_half, g_bottom=1 / r_half, vin=c["vin"],
+
+        cps=mim(d["cps_side"], corner) + plate * d["cps_side"] ** 2,
+        gmb=mb["gm"], gdsb=mb["gds"],
+        g_bst=2 * mk["gds"] + mf["gds"],
+        c_bst=2 * mk["cgd"] + mf["cgd"] + junction * (d["boost_cascode_w"] + 2 * d["boost_sink_w"] + d["boost_load_w"]),
+        c_boost_gate_source=mb["cgs"], c_boost_gate_drain=mb["cgd"],
+        c_boost_drain=junction * d["boost_cascode_w"],
+        # xmbc runs in triode a few tens of mV above cc2, so the source branch is
+        # taken as its capacitance on cc2 alone
+        c_boost_source=mc["cgg"],
+        c_boost_source_vin=2 * ms["cgd"] + junction * (2 * d["boost_source_cascode_w"] + 2 * d["boost_source_w"]),
+        g_switch=1 / SWITCH_RES,
+        g_lowpass=1 / (2 * xhigh_po(corner, d["lowpass_w"], d["lowpass_l"])),
+        c_lowpass=GATE_OXIDE * d["lowpass_cap_w"] * d["lowpass_cap_l"],
+
+        gm0=units * m0["gm"], gds0=units * m0["gds"],
+        c_tail_gate=units * m0["cgd"], c_tail_vin=(units + 2) * (m0["cgg"] - m0["cgd"]),
+        c_tail_junction=junction * d["tail_w"],
+        g_tail_diode=m0["gm"] + m0["gds"],
+        g_source_diode=m5["gm"] + m5["gds"], gm_source_unit=m5["gm"], gds_source_unit=m5["gds"],
+        c_vbp_vin=(2 * units + 2) * (m5["cgg"] - m5["cgd"]),
+        gm_replica=mp["gm"] * replica / pass_current, gds_replica=mp["gds"] * replica / pass_current,
+        gm_replica_cascode=mrc["gm"], gds_replica_cascode=mrc["gds"],
+        g_replica_triode=replica / CLAMP_HEADROOM if b["clamped"] else 0.0,
+        c_replica=junction * (d["replica_w"] + d["replica_cascode_w"]) + mrc["cgs"],
+        g_clamp=1 / clamp_resistance(corner, d), g_filter=1 / clamp_resistance(corner, d),
+        g_replica_diode=mr["gm"] + mr["gds"], c_replica_diode=mr["cgg"],
+        gm_tail_sink=mr["gm"] * d["tail_gain"] / units, gds_tail_sink=mr["gds"] * d["tail_gain"] / units,
+        gm_source_sink=mr["gm"] * d["cascode_gain"] / units, gds_source_sink=mr["gds"] * d["cascode_gain"] / units,
+        gm_booster_load=mf["gm"],
+        c_filter=mim(d["filter_side"], corner)
+        + diode_unit * (d["tail_gain"] + d["cascode_gain"]) + 2 * mr["cgg"] * d["boost_load_w"] / d["replica_diode_w"],
+        g_ncascode_diode=mn["gm"] + mn["gds"], gm_ncascode_bias=mn["gm"], gds_ncascode_bias=mn["gds"],
+        c_vbcn=2 * mn["cgg"],
+        g_pcascode_diode=mq["gm"] + mq["gds"], c_vbcp_vin=mq["cgg"] + 2 * (m4["cgg"] - m4["cgs"] - m4["cgd"]),
     )
 
 
-NODES = ["fold", "mirror", "cc1", "cc2", "drive", "gate", "vout", "fb_tap", "fb_in"]
+LOOP_NODES = ["fold", "mirror", "cc1", "cc2", "upper", "drive", "gate", "vout", "fb_tap", "fb_in"]
+BOOSTER_NODES = ["bst", "bsta", "plate", "vin_lp"]
+BIAS_NODES = ["tail", "vtail", "vbp", "vbcn", "vbcp", "repd", "irep", "vbn", "vbnf"]
+NODES = LOOP_NODES + BOOSTER_NODES + BIAS_NODES + ["vin"]
 BREAKS = {"gate": ("drive", "gate"), "fb": ("fb_tap", "fb_in")}
 
 
-def admittance(p, joined):
-    """Nodal G and C of the regulator; each break in joined is closed."""
-    index = {}
-    for name in NODES:
-        for port, (back, forward) in BREAKS.items():
-            if port in joined and name == forward:
-                index[name] = index[back]
-                break
-        else:
-            index[name] = len(set(index.values()))
-    n = len(set(index.values()))
-    G = np.zeros((n, n))
-    C = np.zeros((n, n))
+class Network:
+    """Nodal G and C over named nodes; a grounded name, or None, is ac ground.
 
-    def stamp(matrix, a, b, value):
+    Each (kept, merged) pair in joined makes the two names one node.
+    """
+
+    def __init__(self, names, grounded=(), joined=()):
+        merged = {forward: back for back, forward in joined}
+        self.index = {}
+        count = 0
+        for name in names:
+            if name in grounded:
+                self.index[name] = None
+            elif name in merged:
+                self.index[name] = self.index[merged[name]]
+            else:
+                self.index[name] = count
+                count += 1
+        self.G = np.zeros((count, count))
+        self.C = np.zeros((count, count))
+
+    def node(self, name):
+        return None if name is None else self.index[name]
+
+    def stamp(self, matrix, a, b, value):
+        a, b = self.node(a), self.node(b)
         for x, y, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
             if x is not None and y is not None:
-                matrix[index[x], index[y]] += sign * value
+                matrix[x, y] += sign * value
 
-    def conductance(a, b, value):
-        stamp(G, a, b, value)
+    def conductance(self, a, b, value):
+        self.stamp(self.G, a, b, value)
 
-    def cap(a, b, value):
-        stamp(C, a, b, value)
+    def cap(self, a, b, value):
+        self.stamp(self.C, a, b, value)
 
-    def transconductance(out, control, value):
+    def transconductance(self, out, control, value):
         # current value * v(control) leaving node out
-        G[index[out], index[control]] += value
+        out, control = self.node(out), self.node(control)
+        if out is not None and control is not None:
+            self.G[out, control] += value
 
-    # input pair: fb raises the fold current by -gm1/2, cc1's by +gm1/2
-    transconductance("fold", "fb_in", 0.5 * p["gm1"])
-    transconductance("cc1", "fb_in", -0.5 * p["gm1"])
-    conductance("fold", None, p["gds1"])
-    conductance("cc1", None, p["gds1"])
+    def mos(self, drain, gate, source, gm, gds):
+        # current gm v(gate, source) + gds v(drain, source) from drain to source
+        for name, sign in ((drain, 1), (source, -1)):
+            self.transconductance(name, gate, sign * gm)
+            self.transconductance(name, source, -sign * gm)
+        self.conductance(drain, source, gds)
+
+    def transfer(self, source, output, frequency):
+        """v(output) / v(source) with source driven by an ideal voltage source."""
+        k = self.node(source)
+        A = self.G + 2j * math.pi * frequency * self.C
+        rest = [i for i in range(A.shape[0]) if i != k]
+        v = np.linalg.solve(A[np.ix_(rest, rest)], -A[rest, k])
+        return v[rest.index(self.node(output))]
+
+
+def admittance(p, joined, booster=True, supply=False):
+    """Nodal network of the regulator; each break in joined is closed.
+
+    Without supply, vin and the bias nodes are at ac ground, as the loop was
+    sized. With it, the bias network follows vin.
+    """
+    grounded = () if supply else set(BIAS_NODES) | {"vin"}
+    net = Network(NODES, grounded, [BREAKS[port] for port in joined])
+    mos, cap, conductance, transconductance = net.mos, net.cap, net.conductance, net.transconductance
+
+    # input pair
+    # The roots and margins take the tail as an ideal source, with half of fb on
+    # each side. The supply rejection needs the tail node, which vtail ties to vin.
+    if supply:
+        mos("fold", "fb_in", "tail", p["gm1"], p["gds1"])
+        mos("cc1", None, "tail", p["gm1"], p["gds1"])
+        cap("tail", "fb_in", p["c_pair_gate"])
+        cap("tail", None, p["c_pair_gate"])
+        cap("fb_in", None, p["c_in"])
+    else:
+        transconductance("fold", "fb_in", 0.5 * p["gm1"])
+        transconductance("cc1", "fb_in", -0.5 * p["gm1"])
+        conductance("fold", None, p["gds1"])
+        conductance("cc1", None, p["gds1"])
+        cap("fb_in", None, p["c_in"] + p["c_pair_gate"])
+
+    # tail and its diode
+    mos("tail", "vtail", "vin", p["gm0"], p["gds0"])
+    conductance("vtail", "vin", p["g_tail_diode"])
+    mos("vtail", "vbnf", None, p["gm_tail_sink"], p["gds_tail_sink"])
+    cap("tail", "vin", p["c_tail_junction"])
+    cap("tail", "vtail", p["c_tail_gate"])
+    cap("vtail", "vin", p["c_tail_vin"])
 
     # sinks mirror the fold branch
-    transconductance("fold", "mirror", p["gm2"])
-    transconductance("cc1", "mirror", p["gm2"])
-    conductance("fold", None, p["gds2"])
-    conductance("cc1", None, p["gds2"])
+    mos("fold", "mirror", None, p["gm2"], p["gds2"])
+    mos("cc1", "mirror", None, p["gm2"], p["gds2"])
 
-    # nmos cascodes, gate at ac ground
-    for drain, source in (("mirror", "fold"), ("drive", "cc1")):
-        transconductance(drain, source, -p["gm3"])
-        transconductance(source, source, p["gm3"])
-        conductance(drain, source, p["gds3"])
+    # nmos cascodes
+    mos("mirror", "vbcn", "fold", p["gm3"], p["gds3"])
+    mos("drive", "vbcn", "cc1", p["gm3"], p["gds3"])
 
-    # pmos cascodes and sources; the fold branch's pair folded into one output conductance
-    conductance("mirror", None, p["gds4"] * p["gds5"] / p["gm4"])
-    transconductance("cc2", "cc2", p["gm4"])
-    transconductance("drive", "cc2", -p["gm4"])
-    conductance("cc2", "drive", p["gds4"])
-    conductance("cc2", None, p["gds5"])
+    # pmos cascodes and sources
+    for node, drain in (("upper", "mirror"), ("cc2", "drive")):
+        mos(node, "vbp", "vin", p["gm5"], p["gds5"])
+        mos(drain, "vbcp", node, p["gm4"], p["gds4"])
+        cap(node, "vbcp", p["c_pcascode_gate_source"])
+        cap(node, "vin", p["c_source_junction"])
+        cap(node, "vbp", p["c_source_drain"])
+        cap(node, "vbcp", p["c_boost_source"])
+        cap(node, "vin", p["c_boost_source_vin"])
+        cap(drain, "vbcp", p["c_pcascode_gate_drain"])
+        cap(drain, "vin", p["c_pcascode_drain_junction"])
+        cap(drain, "vbcn", p["c_ncascode_gate_drain"])
 
     # pass device, load and ladder
-    transconductance("vout", "gate", p["gmp"])
-    conductance("vout", None, p["gdsp"])
+    mos("vout", "gate", "vin", p["gmp"], p["gdsp"])
     conductance("vout", "fb_tap", p["g_top"])
     conductance("fb_tap", None, p["g_bottom"])
 
     cap("cc1", "vout", p["cc1"])
     cap("cc2", "vout", p["cc2"])
     cap("drive", None, p["c_drive"])
-    cap("gate", None, p["c1"])
+    cap("gate", None, p["c_gate"])
+    cap("gate", "vin", p["c_gate_vin"])
     cap("gate", "vout", p["cgd"])
     cap("vout", None, p["cout"] + p["c_top"])
+    cap("vout", "vin", p["c_drain"])
     cap("vout", "fb_tap", p["cff"])
     cap("fb_tap", None, p["c_tap"])
-    cap("fb_in", None, p["c_in"])
     cap("fold", None, p["c_fold"])
+    cap("fold", "tail", p["c_pair_drain"])
     cap("mirror", None, p["c_mirror"])
     cap("cc1", None, p["c_cc1"])
-    cap("cc2", None, p["c_cc2"])
-    return G, C, index
+    cap("cc1", "tail", p["c_pair_drain"])
+    cap("cc1", "vbcn", p["c_ncascode_gate_source"])
+
+    # booster cascode on the pass gate and its twin on the mirror
+    for drain, source in (("drive", "bst"), ("mirror", "bsta")):
+        mos(drain, "vbcn", source, p["gmb"], p["gdsb"])
+        conductance(source, None, p["g_bst"])
+        transconductance(source, "vbnf", p["gm_booster_load"])
+        cap(source, None, p["c_bst"])
+        cap(source, "vbcn", p["c_boost_gate_source"])
+        cap(drain, "vbcn", p["c_boost_gate_drain"])
+        cap(drain, None, p["c_boost_drain"])
+
+    # Cps, its plate on vin or on the low-passed vin
+    cap("plate", "bst", p["cps"])
+    conductance("plate", "vin" if booster else "vin_lp", p["g_switch"])
+    conductance("vin_lp", "vin", p["g_lowpass"])
+    cap("vin_lp", None, p["c_lowpass"])
+
+    # replica, its cascode, clamp and diode, and the filter to vbnf
+    # The replica takes the pass device's gm/ID and gm/gds. Once the clamp bites,
+    # the replica and xmrc are a resistance from vin to irep, which passes the
+    # supply's ripple into every bias current. Just short of the clamp (4 mA at
+    # tt) xmrc already leaves saturation, which is left out.
+    if p["g_replica_triode"]:
+        conductance("vin", "irep", p["g_replica_triode"])
+    else:
+        mos("repd", "gate", "vin", p["gm_replica"], p["gds_replica"])
+        mos("irep", None, "repd", p["gm_replica_cascode"], p["gds_replica_cascode"])
+    cap("repd", "vin", p["c_replica"])
+    conductance("irep", "vbn", p["g_clamp"])
+    conductance("vbn", None, p["g_replica_diode"])
+    cap("vbn", None, p["c_replica_diode"])
+    conductance("vbn", "vbnf", p["g_filter"])
+    cap("vbnf", None, p["c_filter"])
+
+    # cascode and source diodes
+    conductance("vbp", "vin", p["g_source_diode"])
+    mos("vbp", "vbnf", None, p["gm_source_sink"], p["gds_source_sink"])
+    cap("vbp", "vin", p["c_vbp_vin"])
+    mos("vbcn", "vbp", "vin", p["gm_source_unit"], p["gds_source_unit"])
+    conductance("vbcn", None, p["g_ncascode_diode"])
+    cap("vbcn", None, p["c_vbcn"])
+    conductance("vbcp", "vin", p["g_pcascode_diode"])
+    mos("vbcp", "vbcn", None, p["gm_ncascode_bias"], p["gds_ncascode_bias"])
+    cap("vbcp", "vin", p["c_vbcp_vin"])
+    return net
 
 
-def roots(G, C):
-    """Roots s of det(G + s C) = 0, from the eigenvalues of G^-1 C."""
-    mu = np.linalg.eigvals(np.linalg.solve(G, C))
-    mu = mu[np.abs(mu) > 1e-30 * np.abs(mu).max()]
-    return np.sort_complex(-1 / mu)
+def roots(G, C, own=()):
+    """Roots s of det(G + s C) = 0, from the eigenvalues of G^-1 C.
+
+    A root whose mode lives mostly on the nodes in own (by participation
+    factor) is left out. The booster's nodes carry such roots, each nearly
+    cancelled by a zero of its own, which the loop never sees.
+    """
+    mu, vectors = np.linalg.eig(np.linalg.solve(G, C))
+    keep = np.abs(mu) > 1e-30 * np.abs(mu).max()
+    if len(own):
+        participation = np.abs(vectors * np.linalg.inv(vectors).T)
+        share = participation[list(own)].sum(axis=0) / participation.sum(axis=0)
+        keep &= share < 0.5
+    return np.sort_complex(-1 / mu[keep])
 
 
-def closed_loop_roots(p):
-    G, C, _ = admittance(p, joined=set(BREAKS))
-    return roots(G, C)
+def closed_loop_roots(p, booster=True):
+    net = admittance(p, joined=set(BREAKS), booster=booster)
+    return roots(net.G, net.C, own=[net.index[name] for name in BOOSTER_NODES])
 
 
-def loop_gain(p, port, frequencies):
+def rejection(p, booster=True, frequency=1e6):
+    """Supply rejection in dB, vin to vout, with both breaks closed."""
+    gain = abs(admittance(p, joined=set(BREAKS), booster=booster, supply=True).transfer("vin", "vout", frequency))
+    if not gain > 0 or not math.isfinite(gain):
+        raise ValueError(f"supply gain at {frequency:g} Hz is {gain}")
+    return -20 * math.log10(gain)
+
+
+def loop_gain(p, port, frequencies, booster=True):
     """Return ratio at one break by Tian's method, the other break closed.
 
     The probe is the bench's own: a series source from the probe node to the
     forward side, a 0 V source from the probe node to the return side, and a
     shunt current into the probe node.
     """
-    G, C, index = admittance(p, joined=set(BREAKS) - {port})
-    back, forward = (index[name] for name in BREAKS[port])
+    net = admittance(p, joined=set(BREAKS) - {port}, booster=booster)
+    G, C = net.G, net.C
+    back, forward = (net.index[name] for name in BREAKS[port])
     n = G.shape[0]
     probe, returning, injecting = n, n + 1, n + 2
     size = n + 3
@@ -343,8 +596,8 @@ def loop_gain(p, port, frequencies):
 FREQUENCIES = np.logspace(0, 9.5, 1200)
 
 
-def break_margins(p):
-    return {port: margins(FREQUENCIES, loop_gain(p, port, FREQUENCIES)) for port in BREAKS}
+def break_margins(p, booster=True):
+    return {port: margins(FREQUENCIES, loop_gain(p, port, FREQUENCIES, booster)) for port in BREAKS}
 
 
 def pairs_below(s, top):
@@ -383,7 +636,7 @@ def hz(w):
 
 
 def survey(d=DESIGN, corners=CORNERS, caps=OUTPUT_CAPS, loads=LOADS):
-    """Every load, corner and output capacitance: margins and closed-loop roots."""
+    """Every load, corner and output capacitance: margins, closed-loop roots and 1 MHz rejection."""
     rows = []
     for corner in corners:
         for cout in caps:
@@ -393,7 +646,8 @@ def survey(d=DESIGN, corners=CORNERS, caps=OUTPUT_CAPS, loads=LOADS):
                 top = 2 * math.pi * 10 * max(found["gate"][1], found["fb"][1])
                 pairs, real = pairs_below(closed_loop_roots(p), top)
                 rows.append(dict(corner=corner, cout=cout, load=load, p=p, margins=found,
-                                 pairs=pairs, real=real))
+                                 pairs=pairs, real=real,
+                                 rejection=(rejection(p), rejection(p, booster=False))))
     return rows
 
 
@@ -406,8 +660,10 @@ def main():
         return 1
 
     rows = survey()
-    print("closed-loop roots below ten times the crossover; * marks the least-damped pair")
-    print("corner   load     Cout  tail_uA  casc_uA  pm_gate  fc_gate_MHz  pm_fb  fc_fb_MHz  roots (real in kHz, pairs as fn_kHz/zeta)")
+    print("closed-loop roots below ten times the crossover; * marks the least-damped pair;"
+          " psrr at 1 MHz in dB with the booster on and off")
+    print("corner   load     Cout  tail_uA  casc_uA  pm_gate  fc_gate_MHz  pm_fb  fc_fb_MHz  psrr_on  psrr_off"
+          "  roots (real in kHz, pairs as fn_kHz/zeta)")
     worst = None
     for row in rows:
         p = row["p"]
@@ -419,7 +675,8 @@ def main():
             shown.append(f"{hz(abs(pair)) / 1e3:.0f}/{damping(pair):.2f}{mark}")
         print(f"{row['corner']:8s} {row['load'] * 1e3:6.3f}m {row['cout'] * 1e12:4.0f}p"
               f"  {p['bias']['tail'] * 1e6:7.2f}  {p['bias']['cascode'] * 1e6:7.2f}"
-              f"  {gate[0]:7.1f}  {gate[1] / 1e6:11.3f}  {fb[0]:5.1f}  {fb[1] / 1e6:9.3f}  {'  '.join(shown)}")
+              f"  {gate[0]:7.1f}  {gate[1] / 1e6:11.3f}  {fb[0]:5.1f}  {fb[1] / 1e6:9.3f}"
+              f"  {row['rejection'][0]:7.1f}  {row['rejection'][1]:8.1f}  {'  '.join(shown)}")
         if least is not None and (worst is None or damping(least) < worst[0]):
             worst = (damping(least), row, least)
 
@@ -438,6 +695,13 @@ def main():
         for cout in OUTPUT_CAPS:
             print(f"{corner:8s} {cout * 1e12:4.0f}p  {undershoot(corner, cout) * 1e3:13.0f}"
                   f"  {startup_peak(corner, cout):14.3f}")
+
+    print()
+    print("psrr at 1 MHz, tt, 100 pF, schematic wiring (against the psrr bench)")
+    print("load_mA  psrr_on  psrr_off")
+    for load in (10e-6, 1e-3, 4e-3):
+        p = circuit("tt", load, 100e-12, wiring=False)
+        print(f"{load * 1e3:7.2f}  {rejection(p):7.1f}  {rejection(p, booster=False):8.1f}")
 
     print()
     print("crossover at tt, 4 mA, 100 pF, loop broken at fb (against the stability bench with and without Cc2)")
