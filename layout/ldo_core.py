@@ -1,12 +1,3 @@
-"""Layout of Bidlo's core (error amplifier, Cc1, Cc2, pass device and replica) on SKY130.
-
-One script, drawn in integer nanometres: a few device shapes (finger array, tap ring,
-via stack, MIM capacitor) and the core placed and wired with them by hand. Run:
-
-    python3 layout/ldo_core.py OUT.gds [OUT.png]
-
-The rule numbers in the comments are those of the SKY130 design rules.
-"""
 import sys
 
 import gdstk
@@ -16,6 +7,7 @@ NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
 M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
 CAPM, NSDM, PSDM, LVTN = (89, 44), (93, 44), (94, 20), (125, 44)
+POLYRES, URPM = (66, 13), (79, 20)
 LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
 PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
 
@@ -79,7 +71,7 @@ class Layout:
             self.cuts(cut, x1 + e, y1 + e, x2 - e, y2 - e)
 
 
-# finger array ---------------------------------------------------------------------------
+# finger array
 
 SD = 280          # source or drain strip between two gates: 55 + 170 + 55 (licon.11, licon.1)
 SD_END = 300      # outer strip: 55 + 170 + 75, diffusion past the gate >= 250 (poly.7)
@@ -203,7 +195,7 @@ def mim(lay, x1, y1, w, l):
     return x1, y1, x2, y2
 
 
-# input pair ------------------------------------------------------------------------------
+# input pair
 
 PAIR_W, PAIR_L = 10000, 500
 PAIR_ROWS = ("ABBAABBAAB", "BAABBAABBA")
@@ -302,7 +294,7 @@ def draw_pair(lay, x0, y0):
     return bbox, shapes
 
 
-# folded-cascode stacks -------------------------------------------------------------------
+# folded-cascode stacks
 
 RING = 410         # tap ring width
 MARGIN = 400       # ring to the nearest device shape
@@ -494,7 +486,7 @@ def draw_nmos(lay, x0, y0):
         lay.rect(M2, *box)
         pins[net] = (M2, box)
     pins["vss"] = (M1, (ix - RING + 40, iy - RING + 40, right + RING - 40, iy - 40))
-    return {"bbox": bbox, "pins": pins}
+    return {"bbox": bbox, "pins": pins, "rows": rows, "bar_x1": units[0][1].x1 + 30}
 
 
 def draw_pmos(lay, x0, y0):
@@ -576,10 +568,10 @@ def draw_pmos(lay, x0, y0):
         lay.rect(M2, *box)
         pins[net] = (M2, box)
     pins["vin"] = (M1, (ix - RING + 40, iy - RING + 40, right + RING - 40, iy - 40))
-    return {"bbox": bbox, "pins": pins}
+    return {"bbox": bbox, "pins": pins, "rows": rows, "bar_x1": units[0][1].x1 + 30}
 
 
-# pass device ---------------------------------------------------------------------------
+# pass device
 
 PASS_WIDTH = 960000   # total pass width in nm
 PASS_L = 180
@@ -703,13 +695,257 @@ def draw_pass(lay, x0, y0, width):
     }
 
 
-# core --------------------------------------------------------------------------------------
+# psrr booster
+
+K_W, K_L = 2000, 6000       # bench units of the fixed sinks
+F_W, F_L = 6000, 1000       # irep sinks, two fingers a side
+BC_W, BC_L = 2500, 1000     # injection cascode and its twin, two fingers each
+S_W, S_L = 2000, 3500       # fixed sources
+SC_W, SC_L = 4000, 500      # their cascodes, four fingers each
+SINK_NETS = ("bst", "vss", "bsta", "vss", "bst")   # irep row, ABBA
+RES_L = 68000               # each half of the low-pass resistor
+RES_HEAD = 2080             # poly past the body at each end, with its 2 um contact
+CAP_W, CAP_L, CAP_NF = 12800, 10000, 5   # MOS capacitor, 64 um in 5 fingers
+
+
+def tap_bar(lay, kind, x1, y1, x2, y2):
+    """A straight tap strip, as one side of a tap ring."""
+    lay.rect(TAP, x1, y1, x2, y2)
+    lay.rect(NSDM if kind == "n" else PSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    lay.cuts(LICON, x1 + 120, y1 + 120, x2 - 120, y2 - 120)
+    lay.cuts(MCON, x1 + 120, y1 + 120, x2 - 120, y2 - 120)
+    lay.rect(LI, x1 + 40, y1 + 40, x2 - 40, y2 - 40)
+    lay.rect(M1, x1 + 40, y1 + 40, x2 - 40, y2 - 40)
+
+
+def resistor_pair(lay, x0, yc, length=RES_L):
+    """Two res_xhigh_po_0p35 along x, 0.83 apart about yc, poly from x0, drawn as the kit's
+    own cell draws them. Returns the met1 of the heads: [(left, right) upper, (left, right) lower]."""
+    x1, x2 = x0, x0 + length + 2 * RES_HEAD
+    lay.rect(URPM, x1 - 200, yc - 1050, x2 + 200, yc + 1050)
+    lay.rect(PSDM, x1 - 110, yc - 700, x2 + 110, yc + 700)
+    heads = []
+    for y in (yc + 415, yc - 415):
+        lay.rect(POLY, x1, y - 175, x2, y + 175)
+        lay.rect(POLYRES, x1 + RES_HEAD, y - 175, x2 - RES_HEAD, y + 175)
+        lay.rect(NPC, x1 - 95, y - 270, x2 + 95, y + 270)
+        ends = []
+        for a, b, sign in ((x1, x1 + RES_HEAD, 1), (x2, x2 - RES_HEAD, -1)):
+            lay.rect(LICON, a + sign * 80, y - 95, b, y + 95)
+            lay.rect(LI, a, y - 175, b + sign * 80, y + 175)
+            lay.cuts(MCON, min(a + sign * 95, b - sign * 15), y - 85, max(a + sign * 95, b - sign * 15), y + 85)
+            box = (min(a + sign * 30, b + sign * 55), y - 125, max(a + sign * 30, b + sign * 55), y + 125)
+            lay.rect(M1, *box)
+            ends.append(box)
+        heads.append(tuple(ends))
+    return heads
+
+
+def draw_booster_sinks(lay, right, rows, nmos_bar_x1):
+    """xmb and xmbt with their sinks (xmbk, xmtk on ibias, xmbf, xmtf on vbnf) in a p-tap ring
+    whose right edge is at `right`; the cascodes sit level with the sink stack's cascode row,
+    whose drive and mirror bars are carried across to them."""
+    edge = RING + 125
+    k_width = 2 * SD_END + 2 * K_L + SD
+    f_width = 2 * SD_END + 4 * F_L + 3 * SD
+    ix2 = right - edge
+    ix = ix2 - (2 * MARGIN + k_width + 700 + f_width)
+    yc = rows["drive"][1] - BC_W
+    fy2 = yc - 600
+    fy1 = fy2 - F_W
+    iy = fy1 - STRAP_GAP - STRAP - MARGIN
+    iy2 = yc + BC_W + STRAP_GAP + STRAP + MARGIN
+
+    # bench units AB / BA about a shared strap, irep units ABBA, cascodes A B
+    kx = ix + MARGIN
+    fx = kx + k_width + 700
+    high = Fingers(lay, "n", kx, fy2 - K_W, K_W, K_L, 2, sides="bottom")
+    low = Fingers(lay, "n", kx, high.y1 - ROW_GAP - K_W, K_W, K_L, 2, sides="top")
+    irep = Fingers(lay, "n", fx, fy1, F_W, F_L, 4, sides="bottom")
+    cascodes, strap = paired_row(lay, "n", irep.x2 - paired_width([2, 2], BC_L), yc, BC_W, BC_L, [2, 2], "top")
+    lay.rect(NSDM, kx - 125, min(low.y1, fy1) - 125, irep.x2 + 125, yc + BC_W + 125)
+    tap_ring(lay, "p", ix, iy, ix2, iy2)
+
+    # sink bars
+    x_bst = (low.x2 + fx) // 2
+    x_bsta = x_bst - 700
+    lands = {"bst": [], "bsta": []}
+    for row, nets, order in ((low, ("bst", "vss", "bsta"), ("vss", "bst", "bsta")),
+                             (high, ("bsta", "vss", "bst"), ("bsta", "bst", "vss"))):
+        for offset, net in zip((100, 780, 1460), order):
+            y1, y2 = row.y1 + offset, row.y1 + offset + BAR
+            xs = [row.xs[k] for k in range(3) if nets[k] == net]
+            xs += [irep.xs[k] for k in range(5) if SINK_NETS[k] == net]
+            if net == "vss":
+                bar(lay, xs, y1, y2, ix - RING + 45, ix2 + RING - 45)
+                ring_via(lay, ix - RING + 40, ix - 40, y1, y2)
+                ring_via(lay, ix2 + 40, ix2 + RING - 40, y1, y2)
+            else:
+                bar(lay, xs, y1, y2, row.x1 + 30, irep.x2 - 30)
+                lands[net].append(middle((y1, y2)))
+
+    # cascode bars, drive and mirror carried to the sink stack
+    bars = {"bst": (yc + 100, yc + 100 + BAR), "bsta": (yc + 650, yc + 650 + BAR),
+            "mirror": rows["mirror"], "drive": rows["drive"]}
+    nets = {("A", "S"): "bst", ("A", "D"): "drive", ("B", "S"): "bsta", ("B", "D"): "mirror"}
+    unit_bars(lay, cascodes, nets, bars)
+    lay.rect(M2, x_bsta - 300, bars["bsta"][0], cascodes[0][1].x1 + 30, bars["bsta"][1])
+    for net in ("mirror", "drive"):
+        lay.rect(M2, cascodes[-1][1].x2 - 30, bars[net][0], nmos_bar_x1, bars[net][1])
+
+    # risers; bst goes on down to Cps's top plate
+    pad = (x_bst - 300, iy - RING - 600, x_bst + 300, iy - RING)
+    lay.via(M3, M4, *pad)
+    riser(lay, x_bst, lands["bst"] + [middle(bars["bst"])], y1=middle(pad[1::2]))
+    riser(lay, x_bsta, lands["bsta"] + [middle(bars["bsta"])])
+
+    return {"bbox": (ix - edge, iy - edge, right, iy2 + edge), "ring": (ix, iy, ix2, iy2), "pad": pad,
+            "vbcn": strap, "ibias": low.straps[0][2], "vbnf": irep.straps[0][2]}
+
+
+def draw_booster_sources(lay, right, rows, pmos_bar_x1):
+    """xmbs and xmts (AB / BA about a shared strap on pref) above their cascodes xmbc and xmtc,
+    in an n-well that meets the source stack's at `right`; the cascodes sit level with the
+    stack's cascode row, whose cc2 and upper bars are carried across to them."""
+    s_width = 2 * SD_END + 2 * S_L + SD
+    ix2 = right - 180 - RING
+    ix = ix2 - (2 * MARGIN + s_width)
+    yb = rows["cc2"][1] - SC_W
+    iy = yb - STRAP_GAP - STRAP - MARGIN
+
+    # devices
+    cascodes, strap = paired_row(lay, "p", ix + MARGIN, yb, SC_W, SC_L, [4, 4], "bottom")
+    low = Fingers(lay, "p", ix + MARGIN, yb + SC_W + 600, S_W, S_L, 2, sides="top")
+    high = Fingers(lay, "p", ix + MARGIN, low.y2 + ROW_GAP, S_W, S_L, 2, sides="bottom")
+    iy2 = high.y2 + POLY_END + MARGIN
+    lay.rect(PSDM, ix + MARGIN - 125, yb - 125, max(high.x2, cascodes[-1][1].x2) + 125, high.y2 + 125)
+    tap_ring(lay, "n", ix, iy, ix2, iy2)
+    lay.rect(NWELL, ix - RING - 180, iy - RING - 180, right, iy2 + RING + 180)
+    lay.rect(NSDM, right - 305, iy - RING - 125, right + 305, iy2 + RING + 125)    # nsd.1 between the rings
+
+    # source bars
+    x_sb = ix + MARGIN + 1500
+    x_sa = x_sb + 800
+    lands = {"sb": [], "sa": []}
+    for row, nets, order in ((low, ("sb", "vin", "sa"), ("vin", "sb", "sa")),
+                             (high, ("sa", "vin", "sb"), ("sa", "sb", "vin"))):
+        for offset, net in zip((100, 780, 1460), order):
+            y1, y2 = row.y1 + offset, row.y1 + offset + BAR
+            xs = [row.xs[k] for k in range(3) if nets[k] == net]
+            if net == "vin":
+                bar(lay, xs, y1, y2, ix - RING + 45, ix2 + RING - 45)
+                ring_via(lay, ix - RING + 40, ix - 40, y1, y2)
+                ring_via(lay, ix2 + 40, ix2 + RING - 40, y1, y2)
+            else:
+                bar(lay, xs, y1, y2, row.x1 + 30, row.x2 - 30)
+                lands[net].append(middle((y1, y2)))
+
+    # cascode bars, cc2 and upper carried to the source stack
+    bars = {"sb": (yb + 100, yb + 100 + BAR), "sa": (yb + 650, yb + 650 + BAR),
+            "upper": rows["upper"], "cc2": rows["cc2"]}
+    nets = {("A", "S"): "sb", ("A", "D"): "cc2", ("B", "S"): "sa", ("B", "D"): "upper"}
+    unit_bars(lay, cascodes, nets, bars)
+    for net in ("upper", "cc2"):
+        lay.rect(M2, cascodes[-1][1].x2 - 30, bars[net][0], pmos_bar_x1, bars[net][1])
+    riser(lay, x_sb, lands["sb"] + [middle(bars["sb"])])
+    riser(lay, x_sa, lands["sa"] + [middle(bars["sa"])])
+
+    # ring to the source stack's ring
+    for y in (iy - RING + 40, iy2 - 600):
+        lay.rect(M1, ix2 + 40, y, right + 400, y + 560)
+    return {"bbox": (ix - RING - 180, iy - RING - 180, right, iy2 + RING + 180), "vbcp": strap,
+            "pref": low.straps[0][2]}
+
+
+def draw_switches(lay, x0, yp):
+    """The plate switches xpon and xpoff and the boost_off buffer: the pfets in a row in an
+    n-well with an n-tap above, the buffer's nfets below its pfets. Returns the nets' shapes."""
+    xs = [x0 + 2000 * k for k in range(4)]        # inverter 1, inverter 2, xpon, xpoff
+    widths = (840, 840, 2000, 2000)
+    sides = ("bottom", "bottom", "bottom", "top")
+    pfets = [Fingers(lay, "p", x, yp, w, 150, 1, sides=side) for x, w, side in zip(xs, widths, sides)]
+    yn2 = yp - 2800
+    nfets = [Fingers(lay, "n", x, yn2 - 420, 420, 150, 1, sides="top") for x in xs[:2]]
+    gates = [x + SD_END + 75 for x in xs]
+
+    # taps: vin above, vss below
+    top = yp + 3500
+    tap_bar(lay, "n", xs[0] - 300, top, xs[3] + 1050, top + 410)
+    lay.rect(NWELL, xs[0] - 600, yp - 1050, xs[3] + 1350, top + 410 + 180)
+    tap_bar(lay, "p", xs[0] - 300, yp - 4100, xs[1] + 1050, yp - 3690)
+    for f in pfets[:3]:
+        lay.rect(M1, f.xs[0] - M1_STRIP // 2, f.y2, f.xs[0] + M1_STRIP // 2, top + 100)
+    for f in nfets:
+        lay.rect(M1, f.xs[0] - M1_STRIP // 2, yp - 3800, f.xs[0] + M1_STRIP // 2, f.y1)
+
+    # inverters: gates joined in met1, drains in met2
+    for k in (0, 1):
+        g = gates[k]
+        lay.rect(M1, g - 400, yn2 + 330, g + 165, yp - 330)
+        d = pfets[k].xs[1]
+        lay.rect(M2, d - 130, nfets[k].y1 + 20, d + 130, pfets[k].y1 + 590)
+        for f in (pfets[k], nfets[k]):
+            lay.cuts(VIA1, d - 75, middle((f.y1, f.y2)) - 75, d + 75, middle((f.y1, f.y2)) + 75)
+
+    # boff_b to the second inverter and, over the row, to xpoff's strap
+    d, g = pfets[0].xs[1], gates[1]
+    lay.rect(M2, d - 130, yp - 1400, g - 70, yp - 1060)
+    lay.rect(VIA1, g - 275, yp - 1305, g - 125, yp - 1155)
+    route = yp + 2900
+    lay.rect(M2, d - 130, pfets[0].y1 + 590, d + 130, route + 340)
+    lay.rect(M2, d - 130, route, gates[3] + 165, route + 340)
+    strap = pfets[3].straps[0][2]
+    lay.rect(M2, gates[3] - 165, strap[1], gates[3] + 165, route + 340)
+    lay.rect(VIA1, gates[3] - 75, middle(strap[1::2]) - 75, gates[3] + 75, middle(strap[1::2]) + 75)
+
+    # boff to xpon's strap
+    d = pfets[1].xs[1]
+    strap = pfets[2].straps[0][2]
+    lay.rect(M2, d - 130, yp - 900, gates[2] + 165, yp - 560)
+    lay.rect(M2, gates[2] - 165, yp - 900, gates[2] + 165, strap[3])
+    lay.rect(VIA1, gates[2] - 75, middle(strap[1::2]) - 75, gates[2] + 75, middle(strap[1::2]) + 75)
+
+    # plate bar across xpon's drain and xpoff's source
+    a, b = pfets[2].xs[1], pfets[3].xs[0]
+    bar(lay, [a, b], yp + 1100, yp + 1500)
+    plate_x = (a + b) // 2
+    lay.via(M2, M3, plate_x - 300, yp + 1100, plate_x + 300, yp + 1500)
+
+    # vin_lp from xpoff's other side
+    c = pfets[3].xs[1]
+    lay.cuts(VIA1, c - 75, yp + 925, c + 75, yp + 1075)
+
+    return {"plate": (plate_x, yp + 1100), "vin_lp": (c, yp + 1000), "boost_off": gates[0] - 400,
+            "tap_n": (xs[0] - 300, top, xs[3] + 1050, top + 410), "tap_p": (xs[0] - 300, yp - 4100, xs[1] + 1050, yp - 3690),
+            "well": (xs[0] - 600, yp - 1050, xs[3] + 1350, top + 590), "bottom": yp - 4100 - 125}
+
+
+def draw_lowpass_cap(lay, right, top):
+    """xclp, five fingers in a p-tap ring whose outer edge ends at right and top; gate strap
+    along the bottom. Returns the ring box and the strap's met1."""
+    edge = RING + 125
+    width = 2 * SD_END + CAP_NF * CAP_L + (CAP_NF - 1) * SD
+    ix, iy2 = right - edge - 2 * MARGIN - width, top - edge
+    x0 = ix - edge
+    y2 = iy2 - POLY_END - MARGIN
+    f = Fingers(lay, "n", ix + MARGIN, y2 - CAP_W, CAP_W, CAP_L, CAP_NF, sides="bottom")
+    ix2 = f.x2 + MARGIN
+    iy = f.y1 - STRAP_GAP - STRAP - MARGIN
+    tap_ring(lay, "p", ix, iy, ix2, iy2)
+    for cx in f.xs:
+        lay.rect(M1, cx - M1_STRIP // 2, f.y2, cx + M1_STRIP // 2, iy2 + 200)
+    return {"ring": (ix, iy, ix2, iy2), "bbox": (x0, iy - edge, ix2 + edge, top), "strap": f.straps[0][2]}
+
+
+# core
 
 CC = 21550          # Cc1 and Cc2, capm side
 CAP_GAP = 3000      # pair to each capacitor's capm
 GAP_N = 1800        # sink stack to pair: fold and cc1 in met3, vbcn and fb out in met2
 GAP_P = 4000        # pair to source stack: bias lines out, cc2 to Cc2, tail to the pair's well
 GAP_Q = 2200        # source stack to pass device: drive and gate ports, vref_int and irep
+AXIS = 6500         # amplifier's axis, right of the pass device's centre so that Cps fits below Cc2
+CPS = 22230         # Cps, capm side
 
 
 def box_of(shape):
@@ -718,15 +954,16 @@ def box_of(shape):
 
 def draw_core(lay):
     """The core: sink stack at the bottom, the input pair, the source stack, and the pass device
-    across the top; Cc2 left and Cc1 right of the pair. The amplifier's axis is x = 0."""
+    across the top; Cc2 left and Cc1 right of the pair, the booster down the left side and its
+    low-pass along the bottom. The amplifier's axis is x = AXIS."""
     ports = {}
 
     # blocks
-    nmos = draw_nmos(lay, -17495, 0)
+    nmos = draw_nmos(lay, AXIS - 17495, 0)
     top_n = nmos["bbox"][3]
-    pair_bbox, pair = draw_pair(lay, -8740, top_n + GAP_N + 1190)
+    pair_bbox, pair = draw_pair(lay, AXIS - 8740, top_n + GAP_N + 1190)
     top_pair = pair_bbox[3]
-    pmos = draw_pmos(lay, -12550, top_pair + GAP_P)
+    pmos = draw_pmos(lay, AXIS - 12550, top_pair + GAP_P)
     bottom_p, top_p = pmos["bbox"][1], pmos["bbox"][3]
     passdev = draw_pass(lay, -36280, top_p + GAP_Q, 80000)
     bottom_pass = passdev["bbox"][1]
@@ -833,11 +1070,13 @@ def draw_core(lay):
     ports["vref_int"] = (M2, (left, top_p + 200, left + 1000, top_p + 600))
 
     # drive and gate side by side below the pass device
+    # The drive port stays left of the gate stub, clear of irep's met2 to the right edge.
     c = cx(pp["drive"])
+    dx = box_of(ps["gate"])[0] - 1280
     lay.rect(M4, c - 300, bottom_p, c + 300, top_p + 800)
-    lay.rect(M4, c - 1600, top_p + 200, c + 300, top_p + 700)
-    lay.via(M2, M4, c - 1600, top_p + 200, c - 1000, top_p + 700)
-    ports["drive"] = (M2, (c - 1600, top_p + 200, c - 1000, top_p + 700))
+    lay.rect(M4, dx, top_p + 200, c + 300, top_p + 700)
+    lay.via(M2, M4, dx, top_p + 200, dx + 600, top_p + 700)
+    ports["drive"] = (M2, (dx, top_p + 200, dx + 600, top_p + 700))
     x1, _, x2, _ = box_of(ps["gate"])
     lay.rect(M2, x1, top_p + 200, x2, bottom_pass + 10)
     ports["gate"] = (M2, (x1, top_p + 200, x2, top_p + 800))
@@ -850,8 +1089,92 @@ def draw_core(lay):
 
     # the source stack's well and ring to vin, across gap Q in met1
     ring_top = top_p - 180 - 410 + 40
-    for x in (-11000, 24000):
+    for x in (AXIS - 11000, AXIS + 24000):
         lay.rect(M1, x, ring_top, x + 1000, bottom_pass + 550)
+
+    # booster sinks left of the sink stack
+    sinks = draw_booster_sinks(lay, nmos["bbox"][0] - 400, nmos["rows"], nmos["bar_x1"])
+    ring, pad = sinks["ring"], sinks["pad"]
+    for y in (ring[1], ring[3] - 600):
+        lay.rect(M1, ring[2] + 40, y, nmos["bbox"][0] + 300, y + 560)
+    strap = sinks["vbcn"]
+    x = strap[2] - 400
+    lay.rect(VIA1, x - 75, middle(strap[1::2]) - 75, x + 75, middle(strap[1::2]) + 75)
+    lay.rect(M2, x - 200, strap[1], x + 200, top_n + 500)
+    for net in ("ibias", "vbnf"):
+        strap = sinks[net]
+        y = middle(strap[1::2])
+        lay.rect(VIA1, strap[0] + 125, y - 75, strap[0] + 275, y + 75)
+        lay.rect(M2, left, y - 200, strap[0] + 330, y + 200)
+        ports[net] = (M2, (left, y - 200, left + 1000, y + 200))
+
+    # Cps below them, top plate up to the bst riser
+    cps_x, cps_top = left + 1820, pad[1] - 1500    # capm.11: 1.34 to other met3
+    cps = mim(lay, cps_x, cps_top - CPS, CPS, CPS)
+    lay.rect(M4, pad[0], cps[3] - 400, pad[2], pad[3])
+
+    # plate switches and boost_off buffer below Cps
+    switches = draw_switches(lay, cps_x + 4460, cps[1] - 140 - 4200)
+    x, y = switches["plate"]
+    lay.rect(M3, x - 300, y, x + 300, cps[1] + 300)
+    well = switches["well"]
+    tap = switches["tap_p"]
+
+    # low-pass capacitor under the sink stack, its ring tied to the stack's and the switches' taps
+    cap = draw_lowpass_cap(lay, right - 500, -500)
+    lay.rect(M1, nmos["bbox"][0] + 165, cap["ring"][3] + 40, cap["ring"][2] - 40, 495)
+    lay.rect(M1, tap[2] - 40, tap[1] + 40, cap["ring"][0] - 40, tap[3] - 40)
+    lay.rect(M1, cap["ring"][0] - 370, tap[1] + 40, cap["ring"][0] - 40, cap["ring"][1])
+
+    # low-pass resistor: vin on the upper one's left end, vin_lp on the lower one's
+    yc = min(cap["bbox"][1], switches["bottom"]) - 1100
+    heads = resistor_pair(lay, left + 400, yc)
+    (vin_head, mid_upper), (lp_head, mid_lower) = heads
+    lay.rect(M1, mid_upper[0], mid_lower[1], mid_upper[2], mid_upper[3])
+    lay.rect(M1, vin_head[0], vin_head[1], left + 1000, vin_head[3] + 1000)
+    lay.via(M1, M4, left + 400, vin_head[3] + 400, left + 1000, vin_head[3] + 1000)
+    lay.rect(M1, lp_head[0], lp_head[1] - 400, lp_head[2], lp_head[3])
+    lp_x = lp_head[0] + 1500
+    lay.rect(VIA1, lp_x - 75, lp_head[1] - 325, lp_x + 75, lp_head[1] - 175)
+
+    # vin_lp: xpoff, the resistor and the capacitor's strap
+    lp_y = cap["bbox"][1] - 700
+    c, y = switches["vin_lp"]
+    lay.rect(M2, c - 130, lp_y, c + 130, y + 170)
+    strap = cap["strap"]
+    sx = strap[0] + 300
+    lay.rect(VIA1, sx - 75, middle(strap[1::2]) - 75, sx + 75, middle(strap[1::2]) + 75)
+    lay.rect(M2, sx - 200, lp_y, sx + 200, strap[3])
+    lay.rect(M2, lp_x - 200, lp_head[1] - 410, lp_x + 200, lp_y + 400)
+    lay.rect(M2, lp_x - 200, lp_y, sx + 200, lp_y + 400)
+
+    # vin down the left edge to the switches and the resistor
+    vx1, vx2 = left + 200, left + 1000
+    vin_bar = box_of(ps["vin"])
+    lay.via(M3, M4, vx1, vin_bar[1], vx2, vin_bar[3])
+    lay.rect(M4, vx1, vin_head[3] + 400, vx2, vin_bar[3])
+    tap = switches["tap_n"]
+    lay.rect(M1, vx1 + 200, tap[1] - 1600, tap[0] + 590, tap[3] - 40)
+    lay.via(M1, M4, vx1 + 200, tap[1] - 1600, vx2, tap[1] - 1000)
+
+    # boost_off
+    x1 = switches["boost_off"]
+    y = well[1] - 850
+    lay.rect(VIA1, x1 + 125, y - 75, x1 + 275, y + 75)
+    lay.rect(M2, left, y - 200, x1 + 330, y + 200)
+    ports["boost_off"] = (M2, (left, y - 200, left + 1000, y + 200))
+
+    # booster sources left of the source stack
+    sources = draw_booster_sources(lay, pmos["bbox"][0], pmos["rows"], pmos["bar_x1"])
+    strap = sources["vbcp"]
+    x = strap[0] + 400
+    lay.rect(VIA1, x - 75, middle(strap[1::2]) - 75, x + 75, middle(strap[1::2]) + 75)
+    lay.rect(M2, x - 200, bottom_p - 1000, x + 200, strap[3])
+    strap = sources["pref"]
+    y = middle(strap[1::2])
+    lay.rect(VIA1, strap[0] + 125, y - 75, strap[0] + 275, y + 75)
+    lay.rect(M2, left, y - 200, strap[0] + 330, y + 200)
+    ports["pref"] = (M2, (left, y - 200, left + 1000, y + 200))
 
     # supplies
     ports["vin"] = (M3, box_of(ps["vin"]))
