@@ -73,9 +73,20 @@ def worst(row, numbers):
     return min(numbers) if "min" in row and "max" not in row else max(numbers)
 
 
-def number(value):
+# decimals that each unit's runs support: a phase to 0.1 degree, the output to 0.1 mV
+DECIMALS = {"deg": 1, "dB": 1, "mV": 1, "V": 4, "uA": 2, "mA": 2, "us": 2, "ns": 3, "%": 1, "MHz": 1,
+            "um2": 0, "fF": 0, "pF": 2}
+
+
+def number(value, unit=None):
+    """A figure rounded to what its run supports; a unit not listed keeps three significant digits."""
+    if unit in DECIMALS:
+        decimals = DECIMALS[unit]
+        if value != 0 and abs(value) < 10 ** -decimals:
+            return f"< {10 ** -decimals:g}"
+        return f"{value:.{decimals}f}"
     if value == 0 or 1e-2 <= abs(value) < 1e5:
-        return f"{value:.5g}"
+        return f"{value:.3g}"
     return f"{value:.2e}"
 
 
@@ -94,7 +105,7 @@ def spec_table(root, build):
         bench = row["figure"].split(".")[0]
         found = values.get(row["name"], {})
         cells = [worst(row, found[c]) if c in found else None for c in CORNERS]
-        text = ["" if v is None else number(v) for v in cells]
+        text = ["" if v is None else number(v, row.get("unit")) for v in cells]
         if all(v is None for v in cells):
             text = ["not measured"] + [""] * (len(CORNERS) - 1)
         source = SOURCES.get(bench, "extracted core")
@@ -151,7 +162,7 @@ def noise_table(build):
 def core_table(build):
     values = read_values(build / "signoff/ldo_core/spec/values.csv")
     found = values.get("core_phase_margin", {})
-    cells = [number(min(found[c])) if c in found else "" for c in CORNERS]
+    cells = [number(min(found[c]), "deg") if c in found else "" for c in CORNERS]
     report = build / "signoff/ldo_core/report.json"
     if not report.is_file():
         raise MeasureError(f"{report}: missing; run make check first")
@@ -161,8 +172,8 @@ def core_table(build):
     except KeyError as error:
         raise MeasureError(f"{report}: no figure {error}")
     rows = [["phase margin with the core drawn and extracted, 0, 10 uA and 4 mA (deg)", ">= 45"] + cells,
-            ["area of the drawn core (um2)", ""] + [number(area), "", ""],
-            ["extracted wiring capacitance, all nets (fF)", ""] + [number(wiring), "", ""]]
+            ["area of the drawn core (um2)", ""] + [number(area, "um2"), "", ""],
+            ["extracted wiring capacitance, all nets (fF)", ""] + [number(wiring, "fF"), "", ""]]
     return rst_table(["Figure", "Limit", "tt", "ss_cold", "ff_hot"], rows, [46, 14, 12, 12, 12])
 
 
@@ -217,13 +228,13 @@ def tester_table(build):
     rows = []
     for corner in CORNERS:
         settle = observe_settling(spec / "system" / corner)
-        cells = [number(settle * 1e6)]
-        for name, pick in (("observe_error", max), ("sink_4ma", None), ("sink_edge", None), ("sink_delay", max),
-                           ("tester_undershoot", max)):
+        cells = [number(settle * 1e6, "us")]
+        for name, pick, unit in (("observe_error", max, "mV"), ("sink_4ma", None, "mA"), ("sink_edge", None, "us"),
+                                 ("sink_delay", max, "us"), ("tester_undershoot", max, "mV")):
             found = values.get(name, {}).get(corner)
             if not found:
                 raise MeasureError(f"values.csv: no {name} at {corner}")
-            cells.append(number(pick(found) if pick else found[0]))
+            cells.append(number(pick(found) if pick else found[0], unit))
         rows.append([corner] + cells)
     return rst_table(["Corner", "tst_out within 1 mV of vout after the observe enable (us)",
                       "tst_out error at DC (mV)", "sink at 4 mA (mA)", "sink edge, 10 to 90% (us)",
@@ -305,6 +316,52 @@ def plots(build, out):
     axes.set_ylabel("phase margin (deg)")
     axes.legend(fontsize=7)
     save(fig, out / "margin.png", run)
+
+    fig, axes = figure("supply rejection at tt, booster on (solid) and off (dashed)")
+    for load, colour in (("1e-05", "tab:blue"), ("0.001", "tab:green"), ("0.004", "tab:red")):
+        trace = read_wrdata(spec / "psrr" / f"tt_iload_{load}" / "psrr.dat")
+        frequency = scale(trace, "frequency", "psrr.dat")
+        label = f"{float(load) * 1e3:g} mA"
+        axes.semilogx(frequency, -20 * np.log10(column(trace, "gain", "psrr.dat")), color=colour, lw=1, label=label)
+        axes.semilogx(frequency, -20 * np.log10(column(trace, "gain_off", "psrr.dat")), "--", color=colour, lw=1)
+    axes.axvline(1e6, color="0.5", lw=0.8, ls=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.legend(fontsize=7)
+    save(fig, out / "booster.png", run)
+
+    fig, (supply, output) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
+    supply.set_title("supply edges 1.5 to 1.95 V and back in 1 us, tt", fontsize=9)
+    for load, colour in (("0.0", "tab:blue"), ("1e-05", "tab:green"), ("0.004", "tab:red")):
+        trace = read_wrdata(spec / "line" / f"tt_iload_{load}" / "line.dat")
+        time = scale(trace, "time", "line.dat")
+        output.plot(time * 1e6, column(trace, "v(vout)", "line.dat"), color=colour, lw=1,
+                    label=f"{float(load) * 1e3:g} mA")
+    supply.plot(time * 1e6, column(trace, "v(vin)", "line.dat"), color="0.4", lw=1)
+    supply.set_ylabel("vin (V)")
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("time (us)")
+    output.legend(fontsize=7)
+    for axes in (supply, output):
+        axes.grid(alpha=0.3)
+    save(fig, out / "line.png", run)
+
+    fig, (load_axes, output) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
+    load_axes.set_title("load ramp 0 to 4 mA over 1 ms, boost_off toggled at no load and at 4 mA", fontsize=9)
+    for corner in CORNERS:
+        trace = read_wrdata(spec / "modes" / corner / "modes.dat")
+        time = scale(trace, "time", "modes.dat")
+        output.plot(time * 1e6, column(trace, "v(vout)", "modes.dat"), color=COLOURS[corner], lw=1, label=corner)
+    load_axes.plot(time * 1e6, column(trace, "iload", "modes.dat") * 1e3, color="0.4", lw=1, label="load (mA)")
+    load_axes.plot(time * 1e6, column(trace, "v(boost_off)", "modes.dat"), color="tab:purple", lw=1,
+                   label="boost_off (V)")
+    load_axes.legend(fontsize=7)
+    output.set_ylabel("vout (V)")
+    output.set_xlabel("time (us)")
+    output.legend(fontsize=7)
+    for axes in (load_axes, output):
+        axes.grid(alpha=0.3)
+    save(fig, out / "modes.png", run)
 
     fig, axes = figure("start-up, supply 0 to 1.8 V in 10 us, no load")
     for corner in CORNERS:

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.data import MeasureError
-from measure.datasheet import limit_text, regulation_table, spec_table, worst
+from measure.datasheet import limit_text, number, regulation_table, spec_table, worst
 
 
 def test_worst_of_a_lower_bound_is_the_least_in_either_order():
@@ -20,6 +20,20 @@ def test_worst_of_an_upper_bound_or_a_range_is_the_greatest():
 def test_limit_text():
     assert limit_text({"min": 45, "unit": "deg"}) == ">= 45 deg"
     assert limit_text({"min": 0.6, "max": 1.0, "unit": "us"}) == ">= 0.6 us, <= 1 us"
+
+
+@pytest.mark.parametrize("value, unit, text", [
+    (54.679, "deg", "54.7"), (18.291, "uA", "18.29"), (1.19899, "V", "1.1990"), (125.46, "mV", "125.5"),
+    (0.838063, "us", "0.84"), (1.074e-5, "mV", "< 0.1"), (-3.45, "dB", "-3.5"),
+])
+def test_figures_round_to_their_unit(value, unit, text):
+    assert number(value, unit) == text
+
+
+def test_figures_without_a_known_unit_keep_three_digits():
+    assert number(148.27) == "148"
+    assert number(0.0) == "0"
+    assert number(2.5e6) == "2.50e+06"
 
 
 def write_sweep(folder, vout_light, vout_full):
