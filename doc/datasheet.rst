@@ -5,6 +5,8 @@ Bidlo is a capacitor-less low-dropout regulator for a remotely powered cortical 
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V at 0 to 70 C, with a 100 pF output capacitor inside the macro and none outside.
 A folded-cascode error amplifier drives a 960 um PMOS pass device, and the loop uses symmetric single-ended cascode compensation: Cc1 on the amplifier's NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
 The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow at no load and fast at full load, and the quiescent current stays near 18 uA.
+A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the gate follows the supply and the output holds still at the inductive link's 1 MHz carrier and through the link's supply steps.
+A pin, boost_off, switches the booster off for test.
 A test sink and an observe switch, set by a 4-bit word that a production tester clocks in, step the load and bring the output to a test pin.
 
 Pins
@@ -47,8 +49,20 @@ Pins
    * - tst_out
      - output
      - vout through the observe switch, for a 10 pF tester load
+   * - boost_off
+     - input
+     - high: the PSRR booster is off; low or open (pulled down inside) in normal use
 
-An open or grounded test pin holds the test logic in reset, with the sink off and the switch open.
+An open or grounded test pin holds the test logic in reset, with the sink off and the switch open, and an open boost_off leaves the booster on.
+
+PSRR booster
+------------
+
+Cc2 sits between vout and the PMOS cascode's source, which follows vin through the cascode's bias, so a supply edge draws Cc2 dvin/dt out of the amplifier's output branch and pulls the pass gate against the supply.
+The booster injects a twin of that current from vin through Cps (1.0 pF, Cc2 plus 60 fF) into the source of an nfet_01v8_lvt cascode of its own, whose drain is the pass gate, so the loop never sees Cps.
+The booster's branch carries a fixed 0.5 uA, which carries a 1 us supply edge at no load, and a part equal to the replica current, which speeds its injection node as the load grows, so its rejection adapts to the load continuously and needs no comparator.
+An equal branch without Cps stands on the amplifier's fold side and keeps the fold balanced, and the booster and its twin add 0.9 uA to the quiescent current.
+With boost_off high, Cps's plate moves from vin to a copy of vin low-passed at 32 kHz, which has the same DC level, so switching the booster moves no charge onto the pass gate.
 
 Test word
 ---------
@@ -145,7 +159,14 @@ Curves
 
 .. image:: startup.png
 
+.. image:: booster.png
+
+.. image:: line.png
+
+.. image:: modes.png
+
 The loop gain is broken at the pass gate by Tian's method, and the phase margin is the worse of the breaks at the pass gate and at fb.
+The booster's curves are from the psrr bench, which runs the booster on and then off in one deck, the line bench's supply edges and the modes bench's load ramp with boost_off toggled.
 
 Records on the model
 --------------------

@@ -26,11 +26,13 @@ Pins and levels
      - logic drivers between 0 V and vin, through at most 1 kOhm
    * - tst_out
      - voltmeter or digitiser, 10 pF of load at most
+   * - boost_off
+     - left open (the booster on, as in normal use), or a logic driver like the test inputs
    * - vout
      - not contacted in production; the sink is the load
 
 The test logic runs from vin.
-Each test input has a pull-down of under 7 uA at a high pin, so a 1 kOhm driver loses under 7 mV, and an open or grounded pin holds the logic in reset with the sink off and the switch open.
+Each test input and boost_off has a pull-down of under 7 uA at a high pin, so a 1 kOhm driver loses under 7 mV, and an open or grounded pin holds the logic in reset with the sink off and the switch open.
 
 Serial protocol
 ---------------

@@ -279,8 +279,8 @@ def soft_start_deck(include, vref, load):
 
 
 def low_pass_deck(include, core, vdd):
-    """The booster plate's low-pass alone: its resistors and MOS capacitor as the netlist draws them."""
-    chain, capacitor, end = netlist.plate_low_pass(core, netlist.booster_capacitor(core)[2])
+    """The booster plate's low-pass alone: its resistors and MOS capacitors as the netlist draws them."""
+    chain, capacitors, end = netlist.plate_low_pass(core, netlist.booster_capacitor(core)[2])
     rename = {"vin": "top", "vss": "0", end: "end"}
 
     def renamed(line):
@@ -288,7 +288,7 @@ def low_pass_deck(include, core, vdd):
         return " ".join([words[0], *(rename.get(word.lower(), word) for word in words[1:])])
 
     lines = ["bidlo model: booster plate low-pass", *include, f"vtop top 0 dc {vdd} ac 1",
-             *(renamed(line) for line in chain), renamed(capacitor.line),
+             *(renamed(line) for line in chain), *(renamed(device.line) for device in capacitors),
              ".control", "set num_threads=1", "ac dec 20 100 100meg", "let v_mag = abs(v(end))",
              "set wr_singlescale", "set wr_vecnames", "wrdata low_pass.dat v_mag", ".endc", ".end", ""]
     return "\n".join(lines)

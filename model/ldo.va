@@ -153,13 +153,14 @@ module ldo_model(vin, vss, vout, vref, boost_off);
         I(gate, vss) <+ incas - ipcas;
 
         // booster: its fixed sources into node2 and its twin's replica part on the mirror,
-        // which keep the fold balanced, and its cascode from the pass gate into node3
+        // which keep the fold balanced, and its cascode from the pass gate into node3, whose
+        // sinks leave saturation with the cascode as drive nears vss
         ibooster = on * (booster0 + booster1 * V(irep_f, vss) / 100e3);
         ibcas = is_bcas * ekv(-V(node3, vss) / ut_bcas) * (1 - exp(-V(gate, vss) / swing));
         I(node2, vss) <+ -on * booster0;
         I(mirror, vss) <+ ibooster - on * booster0;
         I(gate, vss) <+ ibcas;
-        I(node3, vss) <+ ibooster - ibcas + cnode3 * ddt(V(node3, vss));
+        I(node3, vss) <+ ibooster * (1 - exp(-V(gate, vss) / swing)) - ibcas + cnode3 * ddt(V(node3, vss));
 
         // Cps's plate on vin, or on the low-passed vin with boost_off high
         off = 0.5 * (1 + tanh((V(boost_off, vss) - V(vin, vss) / 2) / boost_w));

@@ -172,7 +172,7 @@ def booster_capacitor(core):
 
 
 def plate_low_pass(core, plate):
-    """The resistor lines from vin to the low-passed copy of vin, and the MOS capacitor on its end.
+    """The resistor lines from vin to the low-passed copy of vin, and the MOS capacitors on its end.
 
     The low-passed net is the one that a switch joins to the plate: a pfet whose channel
     holds the plate and a net other than vin.
@@ -191,10 +191,11 @@ def plate_low_pass(core, plate):
         used.add(name)
         chain.append(line)
         net = nets[1] if nets[0] == net else nets[0]
+    # the extraction may split the capacitor into its fingers
     capacitors = [d for d in core.devices if d.gate == end and d.channel | {d.body} == {"vss"}]
-    if len(capacitors) != 1:
-        raise NetlistError(f"{len(capacitors)} MOS capacitors on {end}, expected one")
-    return chain, capacitors[0], end
+    if not capacitors:
+        raise NetlistError(f"no MOS capacitor on {end}")
+    return chain, capacitors, end
 
 
 def wire_capacitance(core, net, exclude=("vout",)):

@@ -25,10 +25,19 @@ def test_roles_found_by_ports_whatever_the_net_names(core):
 
 def test_booster_capacitor_and_its_low_pass(core):
     assert netlist.booster_capacitor(core) == (22.23, 22.23, "n23")
-    chain, capacitor, end = netlist.plate_low_pass(core, "n23")
+    chain, capacitors, end = netlist.plate_low_pass(core, "n23")
     assert [line.split()[0] for line in chain] == ["X25", "X26"]
-    assert capacitor.name == "x27" and end == "n25"
+    assert [device.name for device in capacitors] == ["x27"] and end == "n25"
     assert netlist.coupling(core, "n20", "n23") == pytest.approx(8e-15)
+
+
+def test_low_pass_takes_every_finger_of_a_split_capacitor(cases):
+    text = (cases / "model_core.spice").read_text().replace(
+        "X27 vss n25 vss vss sky130_fd_pr__nfet_01v8 w=64 l=10",
+        "X27 vss n25 vss vss sky130_fd_pr__nfet_01v8 w=32 l=10\nX32 vss n25 vss vss sky130_fd_pr__nfet_01v8 w=32 l=10")
+    core = netlist.read_core(text)
+    _, capacitors, _ = netlist.plate_low_pass(core, "n23")
+    assert sorted(device.name for device in capacitors) == ["x27", "x32"]
 
 
 def test_low_pass_deck_renames_only_the_chain_ends(core):
