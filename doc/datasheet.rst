@@ -61,7 +61,7 @@ PSRR booster
 Cc2 sits between vout and the PMOS cascode's source, which follows vin through the cascode's bias, so a supply edge draws Cc2 dvin/dt out of the amplifier's output branch and pulls the pass gate against the supply.
 The booster injects a twin of that current from vin through Cps (1.0 pF, Cc2 plus 60 fF) into the source of an nfet_01v8_lvt cascode of its own, whose drain is the pass gate, so the loop never sees Cps.
 The booster's branch carries a fixed 0.5 uA, which carries a 1 us supply edge at no load, and a part equal to the replica current, which speeds its injection node as the load grows, so its rejection adapts to the load continuously and needs no comparator.
-An equal branch without Cps stands on the amplifier's fold side and keeps the fold balanced, and the booster and its twin add 0.9 uA to the quiescent current.
+An equal branch without Cps stands on the amplifier's fold side and keeps the fold balanced, and the booster and its twin add 0.96 uA to the quiescent current (19.25 uA at tt, CI).
 With boost_off high, Cps's plate moves from vin to a copy of vin low-passed at 32 kHz, which has the same DC level, so switching the booster moves no charge onto the pass gate.
 
 Test word
@@ -183,10 +183,12 @@ Its supply ripple figures leave out the amplifier's own supply paths and are opt
 Layout
 ------
 
-The core is drawn by layout/ldo_core.py and is 80 um by 100 um.
+The core is drawn by layout/ldo_core.py and is 80 um by 118.1 um.
 The pass device runs across the top, with its replica finger in the middle of the array.
 Below it are the PMOS sources, cascodes and tail in one n-well, then the input pair in a well of its own on the tail, with Cc2 on its left and Cc1 on its right, and the NMOS sinks and cascodes at the bottom.
 The pair is a common-centroid array of ten units a side in two rows, the sinks and sources are interdigitated in two rows with end dummies, and the cascodes are paired.
+The booster's branch is drawn beside the amplifier: its injection cascode and the twin beside the sink stack with their sinks below, Cps below Cc2, and the fixed sources with their cascodes beside the source stack.
+The plate switches, the boost_off buffer, the low-pass MOS capacitor and its two resistors fill the bottom band, away from the pass gate, fb and the cascode nodes.
 The pins drive (the amplifier's output) and gate (the pass device's gate) are 1 um apart below the pass device, and the level above joins them.
 
 .. image:: layout_core.png

@@ -5,6 +5,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
 They worked concrete cases through it by hand calculation and reported nine faults (R1 to R9), each with its failing case.
 The first cut on transistors was then reviewed from its netlists and waveforms (R10 to R12), and the redesign that fixed R10 was reviewed by reading and hand calculation, with no circuit simulation (R13 to R20).
 The drawn core was reviewed from its extracted netlist against the schematic (R21 to R23).
+The signed-off design was then reviewed from its extracted runs and from runs beside the benches, and the plan's new parts (the PSRR booster, the light-load repairs and the drawn macro) by reading and hand calculation (R24 to R34).
 Each finding is kept below with its fix and the run that now covers it.
 
 The runs are named as follows.
@@ -139,6 +140,61 @@ The runs are named as follows.
      - major
      - A static start-up kick in ldo_bias: a copy of the tail's diode current lifts the gate of a pull-down on vbp until vbcn is awake, which then holds it low (0.1 uA at no load). A capacitive kick worked in the start-up but stalled two mismatch samples at ss_cold and 1.95 V (design failures).
      - The start-up bench on this revision (signoff sim, every corner and supply): fb stays above -0.021 V. CI: the start-up and system benches print their figures at every corner, and all 30 seeds of the regulation bench at every corner and supply give a figure.
+   * - R24
+     - A supply edge of 1.5 to 1.95 V in 1 us at no load moved vout by +117 and -128 mV, because Cc2 draws Cc2 dvin/dt out of the pmos cascode, whose node follows vin, and the no-load tail cannot replace it.
+     - major
+     - The PSRR booster (R30, R31) and the line bench (project row line_step, at most 50 mV at 0, 10 uA and 4 mA).
+     - CI: line_step 32.0, 34.6 and 30.0 mV at no load, 25.8, 28.1 and 23.2 mV at 10 uA and 2.2 to 2.4 mV at 4 mA (tt, ss_cold, ff_hot). The rising edge is the worse one, where the booster's 0.5 uA must carry Cps dvin/dt.
+   * - R25
+     - The settling after the load step is set by the soft start's own time constant, because the tail's swing couples through the pair into vref_int.
+     - major
+     - None in this revision.
+     - CI: settling 3.34, 3.22 and 3.10 us (tt, ss_cold, ff_hot). A soft start of two thirds of its resistance gave 2.33, 1.10 and 2.21 us in a trial beside the benches, on the schematic of an earlier cut of the booster, with the start-up unchanged.
+   * - R26
+     - After a fast release the output dips 80 to 90 mV below its level.
+     - minor
+     - None in this revision.
+     - Not run on this revision.
+   * - R27
+     - An open ibias passes the tester's DC tests, because the replica loop keeps the amplifier alive on 1.9 to 3.3 uA.
+     - minor
+     - None in this revision.
+     - Not run on this revision.
+   * - R28
+     - The output has no current limit.
+     - minor
+     - None in this revision.
+     - Not run on this revision.
+   * - R29
+     - The margins at the worst corners are thin.
+     - minor
+     - None in this revision; the booster costs 0.65 degrees of the no-load margin at ff_hot.
+     - CI: phase margin 45.75 degrees at ff_hot with no load and observe closed (46.4 before the booster), undershoot 144.1 mV at ff_hot, PSRR at 1 kHz 48.0 dB at ss_cold, start-up 18.9 us at ss_cold and 1.5 V.
+   * - R30
+     - A Cps from vin to cc2 carries no current, because cc2 follows vin, and a Cps on cc1 halves the nmos cascode node's pole and spoils the fast pair's damping.
+     - critical
+     - Cps (1.0 pF, Cc2 plus 60 fF) from the plate into an nfet_01v8_lvt cascode of its own on vbcn, whose drain is the pass gate. Its branch carries a fixed 0.5 uA from pref and ibias units, the fixed sources behind an lvt cascode on vbcp that holds them off until the bias wakes, and an irep part that takes the booster's speed up with the load. An equal branch without Cps on the fold side (the twin) keeps the fold balanced. The published two-level adaptation was not built, because a Cps 0.7 pF larger lowered the rejection at 4 mA (61 to 31.5 dB at tt, schematic) once the booster's current follows the load; the design failures give the attempts.
+     - CI, booster on / off at 1 MHz: 13.1 / 4.4, 12.5 / 4.2 and 13.5 / 4.8 dB at 10 uA, 38.2, 34.9 and 41.3 dB at 1 mA, 54.8, 35.0 and 60.9 dB at 4 mA (tt, ss_cold, ff_hot), boost_gain 8.4 dB at worst (ss_cold, 10 uA). The 20 dB row at 10 uA is out of reach after three attempts (pending, psrr_1meg_light), and the 37 dB goal at 4 mA is missed at ss_cold. Phase margin with the booster off 45.73 degrees at worst (phase_margin_boost_off), with it on 45.75 degrees. signoff run signoff/ldo_core.toml with the booster drawn: core_phase_margin 54.6, 50.7 and 45.75 degrees.
+   * - R31
+     - Switching a booster part in series moves its plate's charge onto the pass gate, 71 to 160 mV, and a comparator without hysteresis makes a limit cycle.
+     - major
+     - Cps's top plate stays on the injection node, and its bottom plate moves between vin and a copy of vin low-passed at 32 kHz (1 MOhm of res_xhigh_po and 5 pF of nfet_01v8 gate), so boost_off moves no charge at DC. With no second part there is no comparator.
+     - CI, modes bench (a 1 ms ramp from 0 to 4 mA and boost_off toggled at no load and at 4 mA): mode_switching 3.7, 2.7 and 5.6 mV from 1.2 V, and the toggles alone move vout by about 0.1 mV on the schematic.
+   * - R32
+     - No layout holds the test pins' pull-downs.
+     - major
+     - The five pull-downs (the four test pins and boost_off) are a leaf of their own, ip/ldo_pins.spice, which ldo instantiates. It is not drawn yet (pending).
+     - CI simulates it in every bench that uses ldo (function 5.9 mV at worst).
+   * - R33
+     - The quiescent budget was stale, and under the 20 uA stretch row 1.7 uA was left.
+     - minor
+     - The booster and its twin take 0.96 uA (1.2 uA budgeted), and nothing else was added.
+     - CI: iq 19.25 uA at tt (18.29 uA before the booster), iq_stretch met.
+   * - R34
+     - The replica bias loop is regenerative on its own under mismatch, held only by the outer loop.
+     - major
+     - None in this revision.
+     - Not run on this revision.
 
 Crossings
 ---------

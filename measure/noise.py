@@ -60,11 +60,12 @@ def integrated(frequency, density, low, high):
 def poly_bodies(vectors, ratios):
     """Output noise power of the poly bodies: each resistor's head spectrum times its body to
     head ratio, since the head and the body carry one current and see one transfer."""
-    total = 0.0
+    total = np.zeros_like(vectors["frequency"])
     heads = [name for name in vectors if re.fullmatch(r"onoise_r\.(.+)\.rend1", name)]
     for name in heads:
         instance = name[len("onoise_r."):-len(".rend1")]
-        block = instance.split(".")[-2] if "." in instance else ""
+        parts = instance.split(".")
+        block = parts[1] if len(parts) > 2 else ""
         if block not in ratios:
             raise MeasureError(f"noise: poly resistor {instance} has no body to head ratio")
         if ratios[block] is None:
@@ -88,11 +89,15 @@ def noise(folder):
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
         raise MeasureError("noise.raw: no frequency or onoise_spectrum")
 
+    # The bias's resistors reach the output only through the amplifier's bias currents, and the
+    # core's, the booster plate's low-pass, only through the switch that boost_off closes, so
+    # both are left as simulated.
     sheet = body_ladder / body_squares(*LADDER_UNIT)
     ratios = {
         "xladder": body_ladder / head_ladder,
         "xsoft": sheet * body_squares(*SOFT_UNIT) / head_soft,
         "xbias": None,
+        "xcore": None,
     }
     frequency = vectors["frequency"]
     simulated = vectors["onoise_spectrum"]

@@ -21,13 +21,13 @@ def write_raw(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_case(folder, amplifier=100e-9, head=1e-9, block="xladder", body=40e3):
+def write_case(folder, amplifier=100e-9, head=1e-9, block="xladder", body=40e3, instance="xrt1"):
     flat = np.ones_like(FREQUENCY)
     write_raw(folder / "noise.raw", {
         "frequency": FREQUENCY,
         "onoise_spectrum": amplifier * flat,
-        f"onoise_r.xdut.{block}.xrt1.rend1": head * flat,
-        f"onoise_r.xdut.{block}.xrt1.rend2": head * flat,
+        f"onoise_r.xdut.{block}.{instance}.rend1": head * flat,
+        f"onoise_r.xdut.{block}.{instance}.rend2": head * flat,
     })
     (folder / "poly.dat").write_text(
         " head_ladder body_ladder head_soft\n 4.0e+01 %.6e 1.1e+02\n" % body)
@@ -54,6 +54,13 @@ def test_soft_start_bodies_scale_by_the_ladder_sheet(tmp_path):
     ratio = sheet * body_squares(0.35, 15.6) / 110
     total = math.sqrt(100e-9 ** 2 + 1e-18 * ratio)
     assert result["density_10k_nv"] == pytest.approx(total * 1e9, rel=1e-3)
+
+
+def test_extracted_core_resistor_is_left_as_simulated(tmp_path):
+    write_case(tmp_path, block="xcore", instance="x203.x0")
+    result = figures(tmp_path)
+    assert result["density_1k_nv"] == pytest.approx(100.0, rel=1e-6)
+    assert result["poly_share_1k_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_integral_of_a_falling_density():
