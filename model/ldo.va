@@ -153,11 +153,11 @@ module ldo_model(vin, vss, vout, vref, boost_off);
         I(gate, vss) <+ incas - ipcas;
 
         // booster: its fixed sources into node2 and its twin's replica part on the mirror,
-        // which keep the fold balanced, and its cascode from the pass gate into node3, whose
-        // sinks leave saturation with the cascode as drive nears vss
+        // which keep the fold balanced, and its cascode from the pass gate into node3; the
+        // sources' own cascode closes as drive nears vin, the sinks' as drive nears vss
         ibooster = on * (booster0 + booster1 * V(irep_f, vss) / 100e3);
         ibcas = is_bcas * ekv(-V(node3, vss) / ut_bcas) * (1 - exp(-V(gate, vss) / swing));
-        I(node2, vss) <+ -on * booster0;
+        I(node2, vss) <+ -on * booster0 * (1 - exp(-V(vin, gate) / swing));
         I(mirror, vss) <+ ibooster - on * booster0;
         I(gate, vss) <+ ibcas;
         I(node3, vss) <+ ibooster * (1 - exp(-V(gate, vss) / swing)) - ibcas + cnode3 * ddt(V(node3, vss));

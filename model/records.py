@@ -56,7 +56,9 @@ def deck(osdi, parameters, supply, load, stop, step, name, booster=True):
     return "\n".join([
         f"bidlo model record {name}", ".control", f"pre_osdi {osdi}", ".endc",
         f"vvin vin 0 {supply}", f"vref vref 0 dc {VREF}", f"iload vout 0 {load}",
-        f"vboost boost_off 0 dc {0 if booster else 2}",
+        # boost_off rises after the power-up, as the pin would, and the model's operating point
+        # is taken with the booster on
+        "vboost boost_off 0 dc 0" if booster else "vboost boost_off 0 pwl 0 0 10u 0 10.1u 2",
         "nldo vin 0 vout vref boost_off ldo", f".model ldo ldo_model {card}",
         ".control", "set num_threads=1", "optran 0 0 0 1u 100u 0", f"tran {step} {stop} 0 {step}",
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat v(vin) v(vout)", ".endc", ".end", "",
