@@ -174,7 +174,8 @@ Records on the model
 The records below are too long for CI and run on the Verilog-A model (model/ldo.va, ``make model-records``), with the parameters that the sign-off's model bench fits at each corner from block simulations of the extracted core and the schematic blocks around it.
 They are model figures.
 The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.65 to 0.96 us against 3.1 to 3.3 us), because it leaves out the coupling of the input pair's gate into the soft-start node.
-Its supply ripple figures leave out the amplifier's own supply paths and are optimistic above about 100 kHz: at 1 MHz and 4 mA the model gives 42 to 44 dB of rejection, where the transistors give 28.5 dB at tt.
+Its supply ripple figures carry Cc2's path from the supply and the booster's, with boost_off high and low, but leave out the amplifier's bias paths from the supply.
+At 1 MHz and 1.9 V the model gives 14.5 dB at 10 uA with the booster on and 6.4 dB with it off at tt, against 13.1 and 4.4 dB on the extracted core (psrr bench), and 46.4 and 29.7 dB at 4 mA against 54.8 and 28.2 dB, while at ss_cold and 4 mA it gives 46.0 dB where the transistors give 35.0 dB.
 
 .. include:: figures/model.rst
 

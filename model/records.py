@@ -5,9 +5,8 @@ Every figure here is a model figure, from the parameters that the sign-off's mod
 fitted at each corner (its parameters.txt), and the ripple runs use them at supplies other
 than the corner's own. The model carries Cc2's path from the supply and the booster's,
 but leaves out the amplifier's other supply paths (its bias gates follow vin through the
-bias block). At tt and 10 uA it gives 55 dB at 1 MHz with the booster off and 30 dB with it
-on, against 4.4 and 13.9 dB on the schematic transistors (psrr bench), so its ripple figures
-at light load are no prediction of the transistors', and they were not traced further.
+bias block), so its ripple figures are estimates of the transistors' psrr bench, not
+predictions of it.
 """
 import argparse
 import math
