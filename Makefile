@@ -120,7 +120,7 @@ crossings: all
 
 # every bench of the sign-off on the schematic core, beside CI's runs on the extracted one, once, outside the sign-off
 SCHEMATIC := $(BUILD)/review/schematic
-BENCHES := regulation quiescent stability loadstep psrr startup testsink observe system
+BENCHES := regulation quiescent stability loadstep psrr line modes startup testsink observe system
 
 schematic: all
 	mkdir -p $(SCHEMATIC)

@@ -4,6 +4,7 @@ Bidlo is a capacitor-less low-dropout regulator, a hard macro on SKY130 for a re
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V, at 0 to 70 C, with no external capacitor.
 The loop uses symmetric single-ended cascode compensation: the folded-cascode error amplifier carries Cc1 on its NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
 The amplifier's tail and cascode currents follow the load through a 1:800 replica of the pass device, so the loop is slow and stable at no load and fast at 4 mA, and the fast loop through Cc1, Cc2 and the pass gate stays damped at every load.
+A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the output holds still at the inductive link's 1 MHz carrier and through its supply steps, and a pin, boost_off, switches it off.
 A production tester steps an on-chip load sink and observes the output through a 4-bit word that it clocks in.
 
 ## Block diagram
@@ -15,7 +16,8 @@ A production tester steps an on-chip load sink and observes the output through a
           ▲  bias     (amplifier, Cc1, Cc2, pass device)        ├─ ldo_ladder (with Cff) ─ fb ─► ldo_core
           └── replica current                                   ├─ ldo_test_sink ◄─ sink enables
  vref ─► ldo_soft_start ─ vref_int ─► ldo_core                  └─ ldo_observe ─► tst_out
- tst_rst_n, tst_clk, tst_din, tst_load ─► test logic (SystemVerilog) ─► sink enables, observe enable
+ boost_off ─► ldo_pins (pull-downs) ─► ldo_core (PSRR booster, Cps from vin onto the pass gate)
+ tst_rst_n, tst_clk, tst_din, tst_load ─► ldo_pins ─► test logic (SystemVerilog) ─► sink enables, observe enable
 ```
 
 ## Pins
@@ -32,6 +34,7 @@ A production tester steps an on-chip load sink and observes the output through a
 | tst_din | input | serial word, MSB first, sampled on the rising edge of tst_clk, pulled down inside |
 | tst_load | input | low: shift; high: the first rising edge applies the word; pulled down inside |
 | tst_out | output | vout through the observe switch, for a 10 pF tester load |
+| boost_off | input | high: the PSRR booster is off; low or open (pulled down inside) in normal use |
 
 The word's bits are [1:0] sink level (00 off, 01 10 uA, 10 1 mA, 11 4 mA), [2] strobe and [3] observe.
 With the strobe set, the edge that applies the word leaves the sink at 10 uA, and each further rising edge of tst_clk with tst_load high toggles it between 10 uA and the selected level, so the tester sets the step rate by its clock.
@@ -40,49 +43,57 @@ An open or grounded test pin holds the logic in reset, with the sink off and the
 
 ## Results
 
-The core (error amplifier, Cc1, Cc2, pass device and replica) is drawn by layout/ldo_core.py and extracted by the sign-off (Magic, capacitance only); the ladder, soft start, bias, output capacitor, test sink and observe switch are schematics with their estimated wire loads.
+The core (error amplifier, Cc1, Cc2, PSRR booster, pass device and replica) is drawn by layout/ldo_core.py and extracted by the sign-off (Magic, capacitance only); the ladder, soft start, bias, output capacitor, test sink, observe switch and pin pull-downs are schematics with their estimated wire loads.
 Every figure below is from the sign-off run `signoff run signoff/bidlo.toml` that `make check` starts, with the core extracted, and its table is left in build/signoff/bidlo/spec/table.md.
-Each cell gives the worst value at that corner over the row's supplies, loads and observe settings.
+Each cell gives the worst value at that corner over the row's supplies, loads and observe settings, with the booster on unless the row says otherwise.
 Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1998 |
-| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2027 | 1.2020 | 1.2041 |
-| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1876 | 1.1867 | 1.1884 |
-| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2130 | 1.2127 | 1.2140 |
-| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 18.29 | | |
-| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.7 | 50.9 | 46.4 |
-| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 58.1 | 53.1 | 51.3 |
-| Crossover at 4 mA, gate break / fb break (not a row) | | 77.1 / 12.8 MHz | 78.1 / 9.8 MHz | 67.7 / 14.6 MHz |
-| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 125.5 | 110.8 | 144.8 |
-| Settling to 3 mV | <= 4 us | 3.33 | 3.26 | 3.10 |
-| Overshoot on release | <= 150 mV | 43.4 | 40.4 | 47.3 |
-| PSRR at 1 kHz, 4 mA | >= 46 dB | 50.8 | 47.8 | 51.1 |
-| PSRR at 100 kHz, 4 mA | >= 26 dB | 44.0 | 42.1 | 44.5 |
-| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 28.5 | 25.1 | 30.3 |
-| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.3 | 18.8 | 13.2 |
-| Start-up peak | <= 1.3 V | 1.206 | 1.204 | 1.207 |
+| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1999 |
+| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2041 | 1.2033 | 1.2055 |
+| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1920 | 1.1913 | 1.1927 |
+| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2161 | 1.2155 | 1.2168 |
+| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 19.25 | | |
+| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.6 | 50.7 | 45.7 |
+| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 57.7 | 52.8 | 51.1 |
+| Phase margin with the booster off, 0, 10 uA and 4 mA (project row) | >= 45 deg | 54.6 | 50.7 | 45.7 |
+| Crossover at 4 mA, gate break / fb break (not a row) | | 74.5 / 12.8 MHz | 75.2 / 9.8 MHz | 65.6 / 14.5 MHz |
+| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 122.7 | 107.7 | 144.1 |
+| Settling to 3 mV | <= 4 us | 3.34 | 3.28 | 3.12 |
+| Overshoot on release | <= 150 mV | 41.0 | 38.8 | 44.8 |
+| PSRR at 1 kHz, 4 mA | >= 46 dB | 51.0 | 48.0 | 51.2 |
+| PSRR at 100 kHz, 4 mA | >= 26 dB | 47.1 | 42.2 | 47.0 |
+| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 54.8 | 35.0 | 60.9 |
+| PSRR at 1 MHz, 1 mA and 4 mA (project row) | >= 30 dB | 38.2 | 34.9 | 41.3 |
+| PSRR at 1 MHz, 10 uA (project row, pending) | >= 20 dB | 13.1 | 12.5 | 13.5 |
+| PSRR at 1 MHz, booster on less off, 10 uA to 4 mA (project row) | >= 6 dB | 8.6 | 8.4 | 8.6 |
+| Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 32.0 | 34.6 | 30.0 |
+| Load ramp and boost_off toggles, from 1.2 V (project row) | <= 50 mV | 3.7 | 2.7 | 5.6 |
+| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.9 | 18.9 | 14.8 |
+| Start-up peak | <= 1.3 V | 1.210 | 1.207 | 1.212 |
 | Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
-| Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.788 | 0.838 | 0.782 |
-| Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.121 | 0.143 | 0.117 |
-| Observed output error, 10 pF tester load | <= 3 mV | < 0.001 | < 0.001 | < 0.001 |
-| Whole macro under the tester's sequence | <= 30 mV | 2.63 | 3.06 | 4.09 |
-| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 115.3 | 92.1 | 138.8 |
+| Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.79 | 0.84 | 0.78 |
+| Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.12 | 0.14 | 0.12 |
+| Observed output error, 10 pF tester load | <= 3 mV | < 0.1 | < 0.1 | < 0.1 |
+| Whole macro under the tester's sequence | <= 30 mV | 5.9 | 4.3 | 5.7 |
+| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 113.4 | 90.4 | 138.8 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
-The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 46.4 degrees, ff_hot, no load, observe closed), and its layout fault fails LVS.
+The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 45.75 degrees, ff_hot, no load, observe closed), and its layout fault fails LVS.
 Both stretch rows are met.
-The Verilog-A model's undershoot lies within 2.09, 6.25 and 1.25% of the extracted transistors' (tt, ss_cold, ff_hot), the logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation, all from the same sign-off run.
-The thinnest margins are the no-load phase margin at ff_hot (1.4 degrees), the undershoot at ff_hot (5.2 mV) and PSRR at 1 kHz at ss_cold (1.8 dB).
-The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt and 4 mA, the damping target of 0.55 at ss_cold from 400 uA up (0.51 in sizing/loop.py), and the undershoot target of 100 mV at every corner.
-Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
-The amplifier's input offset sigma at no load (2.7 to 3.0 mV from 30 seeds, schematic) misses the plan's 2 mV budget, while the output rows under mismatch hold.
-The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item.
+The booster adds 8.4 to 31 dB of rejection at 1 MHz, and 0.96 uA of quiescent current.
+Its rejection at 10 uA misses the project's 20 dB (best 12.5 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 35.0 dB at ss_cold).
+The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
+The Verilog-A model's undershoot lies within 1.8, 7.8 and 4.8% of the extracted transistors' (tt, ss_cold, ff_hot, `signoff sim signoff/bidlo.toml model` on this revision).
+The thinnest margins are the no-load phase margin at ff_hot (0.75 degrees), the undershoot at ff_hot (5.9 mV), PSRR at 1 kHz at ss_cold (2.0 dB) and the start-up at ss_cold (1.1 us).
+The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt, and the undershoot target of 100 mV at every corner.
+Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA, before the booster) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
+The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
-The design review table in doc/ gives the runs outside CI (the schematic beside the extracted core, crossings, 200-seed mismatch runs, small steps, the sink as the load) with their figures, and the design failures beside it record what failed on the way and why.
+The design review table in doc/ gives the runs outside CI with their figures, and the design failures beside it record what failed on the way and why.
 
-![The drawn core, 80 um by 100 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), and the sink stack at the bottom](doc/layout_core.png)
+![The drawn core, 80 um by 118.1 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), the sink stack, the booster's branch and Cps on the left and its low-pass at the bottom](doc/layout_core.png)
 
 ![vout after a 200 uA step at 4 mA, schematic, from make smallstep](doc/ring_4ma.png)
 
@@ -100,7 +111,7 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
 
     bash .ci/setup && make check
 
-`make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked).
+`make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked, and the supply rejection at 1 MHz with the booster on and off).
 The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE), `make model-records` (the Verilog-A model's undershoot against edge time and step size, and its output under supply ripple) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check`, `make noise` and `make model-records`).
 `make logic` and `make flow` run the logic's testbench and its OpenROAD flow as the sign-off does.
 
