@@ -8,7 +8,7 @@ all: tables rtl layout
 
 tables: $(BUILD)/sizing/tables.done
 
-$(BUILD)/sizing/tables.done: sizing/gmid.py signoff/bidlo.limits.toml
+$(BUILD)/sizing/tables.done: sizing/gmid.py signoff/bidlo.limits.toml ip/ldo_core.spice
 	$(PYTHON) sizing/gmid.py --out $(BUILD)/sizing
 	touch $@
 

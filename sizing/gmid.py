@@ -39,6 +39,26 @@ COLUMNS = [
     "cgg_f_per_um", "cgs_f_per_um", "cgd_f_per_um",
 ]
 
+# replica branch as drawn in the core, with the nodes the deck drives
+CORE = ROOT / "ip" / "ldo_core.spice"
+REPLICA_NODES = {
+    "xmp1": "vout gate vin vin",
+    "xmr": "repd gate vin vin",
+    "xmrc": "irep vref_int repd vin",
+}
+PASS_DRAIN = 1.2
+REPLICA_VSG = (0.2, 1.2)
+DRAIN_STEP = 0.01
+
+# The drain sweep stops 0.1 V short of vin, so that every current stays positive
+# for the log interpolation. The design's irep keeps 0.25 V or more below vin.
+DRAIN_HEADROOM = 0.1
+
+REPLICA_COLUMNS = [
+    "vsg_v", "irep_v", "repd_v", "pass_unit_id_a", "pass_unit_gm_s", "pass_unit_gds_s",
+    "replica_id_a", "replica_gm_s", "replica_gds_s", "cascode_gm_s", "cascode_gds_s", "cascode_gmbs_s",
+]
+
 
 class TableError(Exception):
     pass
@@ -164,6 +184,78 @@ def bank_deck(device, corner, pdk_root):
     return "\n".join(lines) + "\n"
 
 
+def core_instances(path=CORE):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such netlist")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in REPLICA_NODES:
+            found[words[0]] = words
+    lines = []
+    for name, nodes in REPLICA_NODES.items():
+        words = found.get(name)
+        if words is None:
+            raise TableError(f"{path}: no {name}")
+        if " ".join(words[1:5]) != nodes:
+            raise TableError(f"{path}: {name} is on {' '.join(words[1:5])}, the replica sweep drives {nodes}")
+        lines.append(" ".join(words))
+    return lines
+
+
+def replica_probes(lines):
+    models = {line.split()[0]: line.split()[5] for line in lines}
+    quantities = [("xmp1", "id"), ("xmp1", "gm"), ("xmp1", "gds"), ("xmr", "id"), ("xmr", "gm"), ("xmr", "gds"),
+                  ("xmrc", "gm"), ("xmrc", "gds"), ("xmrc", "gmbs")]
+    return [f"@m.{name}.m{models[name]}[{quantity}]" for name, quantity in quantities]
+
+
+def replica_deck(corner, pdk_root, instances):
+    vdd = corner.get("vdd")
+    vref = corner.get("params", {}).get("vref")
+    if vdd is None or vref is None:
+        raise TableError(f"corner {corner['name']}: no vdd or vref")
+    probes = ["v(gate)", "v(irep)", "v(repd)"] + replica_probes(instances)
+    top = round(vdd - DRAIN_HEADROOM, 2)
+
+    lines = [f"* replica branch sweep at {corner['name']}"]
+    lines += model_header(corner, pdk_root)
+    lines += [
+        f".temp {corner['temp']}",
+        f"vsupply vin 0 {vdd}",
+        "vgate vin gate 0",
+        f"vpass vout 0 {PASS_DRAIN}",
+        f"vcascode vref_int 0 {vref}",
+        "vdrain irep 0 0",
+    ]
+    lines += instances
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(probes),
+        f"dc vdrain 0 {top} {DRAIN_STEP} vgate {REPLICA_VSG[0]} {REPLICA_VSG[1]} {VGS_STEP}",
+        "wrdata replica.dat " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def replica_rows(sweep, vdd, probes):
+    names = ["v(gate)", "v(irep)", "v(repd)"] + probes
+    missing = [name for name in names if name not in sweep]
+    if missing:
+        raise TableError(f"replica sweep lacks {', '.join(missing)}")
+    rows = []
+    for k, gate in enumerate(sweep["v(gate)"]):
+        rows.append([round(vdd - gate, 4), round(sweep["v(irep)"][k], 4), sweep["v(repd)"][k]]
+                    + [abs(sweep[name][k]) for name in probes])
+    return rows
+
+
 def read_columns(path):
     with open(path) as handle:
         names = handle.readline().split()
@@ -246,18 +338,34 @@ def build(device, corner, out, pdk_root):
         for excitation in EXCITATIONS
     }
     rows = table_rows(device, read_sweep(run / "sweep.dat"), bank)
-    target = out / f"gmid_{name}.csv"
+    return write_table(out / f"gmid_{name}.csv", COLUMNS, rows)
+
+
+def write_table(target, columns, rows):
     with open(target, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
+        writer.writerow(columns)
         for row in rows:
             writer.writerow([f"{value:.6g}" for value in row])
     return target
 
 
+def build_replica(corner, out, pdk_root):
+    name = f"replica_{corner['name']}"
+    run = out / "runs" / name
+    run.mkdir(parents=True, exist_ok=True)
+    for old in run.glob("*.dat"):
+        old.unlink()
+    instances = core_instances()
+    (run / "replica.sp").write_text(replica_deck(corner, pdk_root, instances))
+    simulate(run, "replica.sp", name)
+    rows = replica_rows(read_sweep(run / "replica.dat"), corner["vdd"], replica_probes(instances))
+    return write_table(out / f"{name}.csv", REPLICA_COLUMNS, rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="gm/ID tables of the SKY130 core devices at the corners of the limits file"
+        description="gm/ID tables of the SKY130 core devices and the replica branch at the corners of the limits file"
     )
     parser.add_argument("--out", default="build/sizing", type=pathlib.Path)
     parser.add_argument("--limits", default=ROOT / "signoff/bidlo.limits.toml")
@@ -271,6 +379,7 @@ def main(argv=None):
         jobs = [(device, corner) for corner in corners for device in DEVICES]
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = [pool.submit(build, d, c, args.out, pdk_root) for d, c in jobs]
+            futures += [pool.submit(build_replica, c, args.out, pdk_root) for c in corners]
             for future in futures:
                 print(future.result())
     except TableError as error:

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import math
 import pathlib
 import re
@@ -52,11 +53,10 @@ DESIGN = dict(
     switch_w=2.0, switch_l=0.15,
     lowpass_w=0.35, lowpass_l=68.0, lowpass_cap_w=64.0, lowpass_cap_l=10.0,
     boost_fixed=0.5e-6,
-)
 
-# the 1.2 um replica finger carries more current a micron than the 8 um pass
-# fingers (narrow-width effect); the operating point at tt gives 1.34 at 4 mA
-NARROW = 1.34
+    # soft start, which holds vref_int
+    soft_start_w=0.35, soft_start_l=15.6, soft_start_side=70.0,
+)
 
 # parasitics that the tables do not hold, read off the extracted core
 GATE_WIRE = 80e-15
@@ -69,7 +69,6 @@ GATE_OXIDE = 7.8e-15          # F/um2, nfet_01v8 in inversion (the low-pass capa
 SWITCH_RES = 1.5e3            # xpon and xpoff with the gate at vss, from the operating point at tt
 EDGE_TIME = 0.1e-6            # tail current's share of the gate charge in the undershoot
 RAMP_TIME = 10e-6
-CLAMP_HEADROOM = 0.2          # V left across the replica and xmrc, both in triode, once the clamp bites
 
 CORNERS = {
     "tt": dict(vin=1.8, res=2000.0, clamp_res=319.0, mim=2.0e-15, mim_dw=0.15, poly=1.0),
@@ -124,6 +123,9 @@ def netlist_checks(d):
     for instance in ("xrlp", "xrlp2"):
         checks += [("ldo_core", instance, "w", d["lowpass_w"]), ("ldo_core", instance, "l", d["lowpass_l"])]
     checks += [("ldo_core", "xclp", "w", d["lowpass_cap_w"]), ("ldo_core", "xclp", "l", d["lowpass_cap_l"])]
+    for instance in ("xr1", "xr2"):
+        checks += [("ldo_soft_start", instance, "w", d["soft_start_w"]), ("ldo_soft_start", instance, "l", d["soft_start_l"])]
+    checks += [("ldo_soft_start", "xc1", "w", d["soft_start_side"])]
     unit = d["replica_diode_w"] / d["mirror_units"]
     for instance in ["xn2a", "xn2d", "xn3a", "xn3f", "xn6a", "xn6g"]:
         checks += [("ldo_bias", instance, "w", unit), ("ldo_bias", instance, "l", d["replica_diode_l"])]
@@ -222,15 +224,53 @@ def clamp_resistance(corner, d=DESIGN):
     return c["clamp_res"] * d["clamp_l"] / (d["clamp_w"] - 0.001 - 0.0672 * (0.69 - d["clamp_w"]))
 
 
+@functools.cache
+def diode_curve(corner, length, width):
+    currents = np.logspace(-11, -4, 71)
+    vgs = [operating("nfet_01v8", corner, length, current, width)["vgs"] for current in currents]
+    return np.log(currents), np.array(vgs)
+
+
+def replica_point(corner, pass_current, d=DESIGN):
+    """The replica at the pass gate's VSG, with irep where the clamp and the diode put it.
+
+    The replica's own sweep holds its narrow-finger current and the drain that
+    xmrc gives it, so the share of the pass current follows the load, and near
+    the clamp xmrc leaves saturation.
+    """
+    table = tables.load_replica(corner)
+    vsg = table.vsg_at(pass_current / d["pass_units"])
+    resistance = clamp_resistance(corner, d)
+    log_current, vgs = diode_curve(corner, d["replica_diode_l"], d["replica_diode_w"])
+
+    def drain(current):
+        return float(np.interp(math.log(current), log_current, vgs)) + current * resistance
+
+    # The stack's current only falls as irep rises, so the branch current lies
+    # below the stack's current at the lowest irep level.
+    high = math.log(table.at(vsg, table.drain[0]).replica_id)
+    low = high - math.log(100.0)
+    if table.at(vsg, drain(math.exp(low))).replica_id < math.exp(low):
+        raise ValueError(f"{corner}: replica below 1% of its unloaded current at {pass_current:.3g} A")
+    top = table.drain[-1]
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        level = drain(math.exp(middle))
+        if level < top and table.at(vsg, level).replica_id > math.exp(middle):
+            low = middle
+        else:
+            high = middle
+    level = drain(math.exp(low))
+    if top - level < 1e-3:
+        raise ValueError(f"{corner}: irep reaches the top of the replica sweep ({top:g} V) at {pass_current:.3g} A")
+    return table.at(vsg, level)
+
+
 def bias(corner, pass_current, d=DESIGN):
     """Replica, tail, cascode branch and booster currents for a pass current."""
-    c = CORNERS[corner]
-    replica = pass_current * d["replica_w"] * NARROW / d["pass_w"]
-    diode_vgs = operating("nfet_01v8", corner, d["replica_diode_l"], max(replica, 1e-9), d["replica_diode_w"])["vgs"]
-    clamp = max(c["vin"] - diode_vgs - CLAMP_HEADROOM, 0.0) / clamp_resistance(corner, d)
-    clamped = replica > clamp
-    replica = min(replica, clamp)
-    return dict(replica=replica, clamped=clamped, tail=d["tail_fixed"] + d["tail_gain"] * replica,
+    point = replica_point(corner, pass_current, d)
+    replica = point.replica_id
+    return dict(replica=replica, point=point, tail=d["tail_fixed"] + d["tail_gain"] * replica,
                 cascode=d["cascode_fixed"] + d["cascode_gain"] * replica,
                 boost=d["boost_fixed"] + replica * d["boost_load_w"] / d["replica_diode_w"])
 
@@ -252,6 +292,9 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     pcascode = b["cascode"] + d["boost_fixed"]
     sink = ncascode + half
 
+    # The pass device's gm and gds come from its own 8 um fingers at vin - vout in the
+    # replica sweep. The 5 um table at 0.6 V is a few percent off in gm/gds, and at 4 mA the
+    # supply rejection at 1 MHz rests on gm (vin - gate) cancelling gds vin.
     mp = operating("pfet_01v8", corner, d["pass_l"], pass_current, d["pass_w"])
     m0 = operating("pfet_01v8_lvt", corner, d["tail_l"], b["tail"] / units, d["tail_w"] / units)
     m1 = operating("pfet_01v8_lvt", corner, d["pair_l"], half, d["pair_w"])
@@ -278,12 +321,13 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     cc = mim(d["cc_side"], corner) + plate * d["cc_side"] ** 2
     junction = JUNCTION * 0.29
     diode_unit = mr["cgg"] / units
+    drain_unit = mr["cgd"] / units
     return dict(
         corner=corner, load=load, cout=cout, pass_current=pass_current, bias=b,
         gm1=m1["gm"], gds1=m1["gds"], gm2=m2["gm"], gds2=m2["gds"],
         gm3=m3["gm"], gds3=m3["gds"], gm4=m4["gm"], gds4=m4["gds"],
         gm5=units * m5["gm"], gds5=units * m5["gds"],
-        gmp=mp["gm"], gdsp=mp["gds"], vsg=mp["vgs"],
+        gmp=d["pass_units"] * b["point"].pass_gm, gdsp=d["pass_units"] * b["point"].pass_gds, vsg=b["point"].vsg,
         c1=mp["cgg"] - mp["cgd"] + gate_wire, c_gate_vin=mp["cgg"] - mp["cgd"], c_gate=gate_wire,
         cgd=mp["cgd"], c_drain=d["pass_units"] * (JUNCTION * d["pass_ad"] + SIDEWALL * d["pass_pd"]),
         cc1=cc, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
@@ -319,17 +363,20 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
         g_tail_diode=m0["gm"] + m0["gds"],
         g_source_diode=m5["gm"] + m5["gds"], gm_source_unit=m5["gm"], gds_source_unit=m5["gds"],
         c_vbp_vin=(2 * units + 2) * (m5["cgg"] - m5["cgd"]),
-        gm_replica=mp["gm"] * replica / pass_current, gds_replica=mp["gds"] * replica / pass_current,
-        gm_replica_cascode=mrc["gm"], gds_replica_cascode=mrc["gds"],
-        g_replica_triode=replica / CLAMP_HEADROOM if b["clamped"] else 0.0,
-        c_replica=junction * (d["replica_w"] + d["replica_cascode_w"]) + mrc["cgs"],
+        gm_replica=b["point"].replica_gm, gds_replica=b["point"].replica_gds,
+        gm_replica_cascode=b["point"].cascode_gm, gds_replica_cascode=b["point"].cascode_gds,
+        gmbs_replica_cascode=b["point"].cascode_gmbs,
+        c_replica=junction * (d["replica_w"] + d["replica_cascode_w"]), c_replica_cascode_gate=mrc["cgs"],
+        c_soft_start=mim(d["soft_start_side"], corner),
+        g_soft_start=1 / (2 * xhigh_po(corner, d["soft_start_w"], d["soft_start_l"])),
         g_clamp=1 / clamp_resistance(corner, d), g_filter=1 / clamp_resistance(corner, d),
         g_replica_diode=mr["gm"] + mr["gds"], c_replica_diode=mr["cgg"],
         gm_tail_sink=mr["gm"] * d["tail_gain"] / units, gds_tail_sink=mr["gds"] * d["tail_gain"] / units,
         gm_source_sink=mr["gm"] * d["cascode_gain"] / units, gds_source_sink=mr["gds"] * d["cascode_gain"] / units,
         gm_booster_load=mf["gm"],
         c_filter=mim(d["filter_side"], corner)
-        + diode_unit * (d["tail_gain"] + d["cascode_gain"]) + 2 * mr["cgg"] * d["boost_load_w"] / d["replica_diode_w"],
+        + (diode_unit - drain_unit) * (d["tail_gain"] + d["cascode_gain"]) + 2 * mr["cgg"] * d["boost_load_w"] / d["replica_diode_w"],
+        c_tail_sink_drain=drain_unit * d["tail_gain"], c_source_sink_drain=drain_unit * d["cascode_gain"],
         g_ncascode_diode=mn["gm"] + mn["gds"], gm_ncascode_bias=mn["gm"], gds_ncascode_bias=mn["gds"],
         c_vbcn=2 * mn["cgg"],
         g_pcascode_diode=mq["gm"] + mq["gds"], c_vbcp_vin=mq["cgg"] + 2 * (m4["cgg"] - m4["cgs"] - m4["cgd"]),
@@ -338,7 +385,7 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
 
 LOOP_NODES = ["fold", "mirror", "cc1", "cc2", "upper", "drive", "gate", "vout", "fb_tap", "fb_in"]
 BOOSTER_NODES = ["bst", "bsta", "plate", "vin_lp"]
-BIAS_NODES = ["tail", "vtail", "vbp", "vbcn", "vbcp", "repd", "irep", "vbn", "vbnf"]
+BIAS_NODES = ["tail", "vtail", "vbp", "vbcn", "vbcp", "repd", "irep", "vbn", "vbnf", "vref_int"]
 NODES = LOOP_NODES + BOOSTER_NODES + BIAS_NODES + ["vin"]
 BREAKS = {"gate": ("drive", "gate"), "fb": ("fb_tap", "fb_in")}
 
@@ -416,9 +463,9 @@ def admittance(p, joined, booster=True, supply=False):
     # each side. The supply rejection needs the tail node, which vtail ties to vin.
     if supply:
         mos("fold", "fb_in", "tail", p["gm1"], p["gds1"])
-        mos("cc1", None, "tail", p["gm1"], p["gds1"])
+        mos("cc1", "vref_int", "tail", p["gm1"], p["gds1"])
         cap("tail", "fb_in", p["c_pair_gate"])
-        cap("tail", None, p["c_pair_gate"])
+        cap("tail", "vref_int", p["c_pair_gate"])
         cap("fb_in", None, p["c_in"])
     else:
         transconductance("fold", "fb_in", 0.5 * p["gm1"])
@@ -495,21 +542,27 @@ def admittance(p, joined, booster=True, supply=False):
     cap("vin_lp", None, p["c_lowpass"])
 
     # replica, its cascode, clamp and diode, and the filter to vbnf
-    # The replica takes the pass device's gm/ID and gm/gds. Once the clamp bites,
-    # the replica and xmrc are a resistance from vin to irep, which passes the
-    # supply's ripple into every bias current. Just short of the clamp (4 mA at
-    # tt) xmrc already leaves saturation, which is left out.
-    if p["g_replica_triode"]:
-        conductance("vin", "irep", p["g_replica_triode"])
-    else:
-        mos("repd", "gate", "vin", p["gm_replica"], p["gds_replica"])
-        mos("irep", None, "repd", p["gm_replica_cascode"], p["gds_replica_cascode"])
+    # xmrc's well is on vin, so its body term is stamped as a second gate. Near the
+    # clamp xmrc is in triode and its gds passes the supply's ripple into every bias current.
+    mos("repd", "gate", "vin", p["gm_replica"], p["gds_replica"])
+    mos("irep", "vref_int", "repd", p["gm_replica_cascode"], p["gds_replica_cascode"])
+    mos("irep", "vin", "repd", p["gmbs_replica_cascode"], 0.0)
     cap("repd", "vin", p["c_replica"])
+    cap("repd", "vref_int", p["c_replica_cascode_gate"])
     conductance("irep", "vbn", p["g_clamp"])
     conductance("vbn", None, p["g_replica_diode"])
     cap("vbn", None, p["c_replica_diode"])
     conductance("vbn", "vbnf", p["g_filter"])
     cap("vbnf", None, p["c_filter"])
+
+    # The mirror units' gate-drain overlap couples vtail and vbp, both close to vin,
+    # into vbnf. It sets vbnf's phase at 1 MHz and with it that of every bias current.
+    cap("vbnf", "vtail", p["c_tail_sink_drain"])
+    cap("vbnf", "vbp", p["c_source_sink_drain"])
+
+    # vref_int behind the soft start; the pair and xmrc couple tail and repd into it
+    cap("vref_int", None, p["c_soft_start"])
+    conductance("vref_int", None, p["g_soft_start"])
 
     # cascode and source diodes
     conductance("vbp", "vin", p["g_source_diode"])
@@ -697,11 +750,14 @@ def main():
                   f"  {startup_peak(corner, cout):14.3f}")
 
     print()
-    print("psrr at 1 MHz, tt, 100 pF, schematic wiring (against the psrr bench)")
-    print("load_mA  psrr_on  psrr_off")
-    for load in (10e-6, 1e-3, 4e-3):
-        p = circuit("tt", load, 100e-12, wiring=False)
-        print(f"{load * 1e3:7.2f}  {rejection(p):7.1f}  {rejection(p, booster=False):8.1f}")
+    print("psrr at 1 MHz, 100 pF, schematic wiring (against the psrr bench)")
+    print("corner   load_mA  replica_share  psrr_on  psrr_off")
+    for corner in CORNERS:
+        for load in (10e-6, 1e-3, 4e-3):
+            p = circuit(corner, load, 100e-12, wiring=False)
+            share = p["pass_current"] / p["bias"]["replica"]
+            print(f"{corner:8s} {load * 1e3:7.2f}  {'1/' + format(share, '.0f'):>13s}"
+                  f"  {rejection(p):7.1f}  {rejection(p, booster=False):8.1f}")
 
     print()
     print("crossover at tt, 4 mA, 100 pF, loop broken at fb (against the stability bench with and without Cc2)")

@@ -16,9 +16,33 @@ COLUMNS = [
 # interpolated on a log scale, in gm/ID and in L
 LOGARITHMIC = {"id_w_a_per_um", "ft_hz"}
 
+REPLICA_COLUMNS = [
+    "vsg_v", "irep_v", "repd_v", "pass_unit_id_a", "pass_unit_gm_s", "pass_unit_gds_s",
+    "replica_id_a", "replica_gm_s", "replica_gds_s", "cascode_gm_s", "cascode_gds_s", "cascode_gmbs_s",
+]
+
+# positive at every point and interpolated on a log scale
+REPLICA_POSITIVE = REPLICA_COLUMNS[3:]
+
 
 class TableError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class ReplicaPoint:
+    vsg: float
+    drain: float
+    repd: float
+    pass_id: float
+    pass_gm: float
+    pass_gds: float
+    replica_id: float
+    replica_gm: float
+    replica_gds: float
+    cascode_gm: float
+    cascode_gds: float
+    cascode_gmbs: float
 
 
 @dataclass(frozen=True)
@@ -47,28 +71,28 @@ def short_name(device):
     return device.removeprefix("sky130_fd_pr__")
 
 
-def read_table(path):
+def read_table(path, columns=COLUMNS):
     path = pathlib.Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table (run make tables)")
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
-        if header != COLUMNS:
-            raise TableError(f"{path}: header is not {','.join(COLUMNS)}")
+        if header != columns:
+            raise TableError(f"{path}: header is not {','.join(columns)}")
         rows = []
         for number, row in enumerate(reader, start=2):
             try:
                 values = [float(x) for x in row]
             except ValueError:
                 raise TableError(f"{path}:{number}: unreadable number")
-            if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-                raise TableError(f"{path}:{number}: expected {len(COLUMNS)} finite values")
+            if len(values) != len(columns) or not all(map(math.isfinite, values)):
+                raise TableError(f"{path}:{number}: expected {len(columns)} finite values")
             rows.append(values)
     if not rows:
         raise TableError(f"{path}: no rows")
     data = np.array(rows)
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+    return {name: data[:, k] for k, name in enumerate(columns)}
 
 
 class Table:
@@ -154,6 +178,62 @@ def strong_branch(curve, tolerance=0.05):
     return {name: values[keep] for name, values in curve.items()}
 
 
+class ReplicaTable:
+    """Currents and small-signal values of the replica and its cascode over the pass
+    gate's VSG and the cascode's drain (irep), with one pass unit beside them."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        data = read_table(self.path, REPLICA_COLUMNS)
+        self.vsg = np.unique(data["vsg_v"])
+        self.drain = np.unique(data["irep_v"])
+        shape = (len(self.vsg), len(self.drain))
+        if min(shape) < 2 or len(data["vsg_v"]) != shape[0] * shape[1]:
+            raise TableError(f"{self.path}: not a full grid of VSG and irep levels")
+        order = np.lexsort((data["irep_v"], data["vsg_v"]))
+        self.grid = {name: data[name][order].reshape(shape) for name in REPLICA_COLUMNS}
+        if not (np.array_equal(self.grid["vsg_v"], np.repeat(self.vsg[:, None], shape[1], axis=1))
+                and np.array_equal(self.grid["irep_v"], np.repeat(self.drain[None, :], shape[0], axis=0))):
+            raise TableError(f"{self.path}: a grid point is missing or repeated")
+        for name in REPLICA_POSITIVE:
+            if not np.all(self.grid[name] > 0):
+                raise TableError(f"{self.path}: {name} is not positive everywhere")
+        self.pass_current = self.grid["pass_unit_id_a"][:, 0]
+        if not np.all(np.diff(self.pass_current) > 0):
+            raise TableError(f"{self.path}: pass unit current does not rise with VSG")
+
+    def vsg_at(self, pass_current):
+        """VSG at which one pass unit carries pass_current (A)."""
+        low, high = self.pass_current[0], self.pass_current[-1]
+        if not low <= pass_current <= high:
+            raise ValueError(f"{self.path.name}: pass unit current {pass_current:.3g} A outside {low:.3g} to {high:.3g} A")
+        return float(np.interp(math.log(pass_current), np.log(self.pass_current), self.vsg))
+
+    def at(self, vsg, drain):
+        for value, axis, name in ((vsg, self.vsg, "VSG"), (drain, self.drain, "irep")):
+            if not axis[0] <= value <= axis[-1]:
+                raise ValueError(f"{self.path.name}: {name} {value:.4g} V outside {axis[0]:.4g} to {axis[-1]:.4g} V")
+        i = min(int(np.searchsorted(self.vsg, vsg, side="right")) - 1, len(self.vsg) - 2)
+        j = min(int(np.searchsorted(self.drain, drain, side="right")) - 1, len(self.drain) - 2)
+        s = (vsg - self.vsg[i]) / (self.vsg[i + 1] - self.vsg[i])
+        t = (drain - self.drain[j]) / (self.drain[j + 1] - self.drain[j])
+        weights = np.array([[(1 - s) * (1 - t), (1 - s) * t], [s * (1 - t), s * t]])
+        values = {}
+        for name in REPLICA_COLUMNS[2:]:
+            corners = self.grid[name][i:i + 2, j:j + 2]
+            if name in REPLICA_POSITIVE:
+                values[name] = math.exp(float(np.sum(weights * np.log(corners))))
+            else:
+                values[name] = float(np.sum(weights * corners))
+        return ReplicaPoint(
+            vsg=vsg, drain=drain, repd=values["repd_v"], pass_id=values["pass_unit_id_a"],
+            pass_gm=values["pass_unit_gm_s"], pass_gds=values["pass_unit_gds_s"], replica_id=values["replica_id_a"],
+            replica_gm=values["replica_gm_s"], replica_gds=values["replica_gds_s"],
+            cascode_gm=values["cascode_gm_s"], cascode_gds=values["cascode_gds_s"],
+            cascode_gmbs=values["cascode_gmbs_s"],
+        )
+
+
 _cache = {}
 
 
@@ -162,6 +242,14 @@ def load(device, corner, folder=FOLDER):
     key = path.resolve()
     if key not in _cache:
         _cache[key] = Table(path)
+    return _cache[key]
+
+
+def load_replica(corner, folder=FOLDER):
+    path = pathlib.Path(folder) / f"replica_{corner}.csv"
+    key = path.resolve()
+    if key not in _cache:
+        _cache[key] = ReplicaTable(path)
     return _cache[key]
 
 

@@ -88,7 +88,9 @@ def test_missing_booster_device_fails(tmp_path):
 def table_folder(tmp_path, monkeypatch):
     for path in loop.tables.FOLDER.glob("gmid_*_tt.csv"):
         shutil.copy(path, tmp_path)
+    shutil.copy(loop.tables.FOLDER / "replica_tt.csv", tmp_path)
     monkeypatch.setattr(loop.tables, "load", functools.partial(loop.tables.load, folder=tmp_path))
+    monkeypatch.setattr(loop.tables, "load_replica", functools.partial(loop.tables.load_replica, folder=tmp_path))
     return tmp_path
 
 
@@ -102,6 +104,65 @@ def test_missing_table_fails(table_folder):
     (table_folder / "gmid_pfet_01v8_tt.csv").unlink()
     with pytest.raises(loop.tables.TableError, match="no such table"):
         loop.circuit("tt", 1e-3, 100e-12)
+
+
+def test_missing_replica_table_fails(table_folder):
+    (table_folder / "replica_tt.csv").unlink()
+    with pytest.raises(loop.tables.TableError, match="no such table"):
+        loop.circuit("tt", 1e-3, 100e-12)
+
+
+@pytest.mark.parametrize("case", ["replica_ragged_tt.csv", "replica_holed_tt.csv"])
+def test_garbled_replica_table_fails(table_folder, case):
+    shutil.copy(CASES / case, table_folder / "replica_tt.csv")
+    with pytest.raises(loop.tables.TableError):
+        loop.circuit("tt", 1e-3, 100e-12)
+
+
+# pass current over replica current in the psrr bench's operating point at tt
+@pytest.mark.parametrize("load, share", [(10e-6, 289), (1e-3, 397), (4e-3, 590)])
+def test_replica_share_follows_the_load(load, share):
+    p = loop.circuit("tt", load, 100e-12)
+    assert p["pass_current"] / p["bias"]["replica"] == pytest.approx(share, rel=0.03)
+
+
+def test_replica_sits_on_its_load_line():
+    p = loop.circuit("tt", 4e-3, 100e-12)
+    point = p["bias"]["point"]
+    current = point.replica_id
+    vbn = loop.operating("nfet_01v8", "tt", 1.0, current, 12.0)["vgs"]
+    assert point.drain == pytest.approx(vbn + current * loop.clamp_resistance("tt"), abs=2e-3)
+    assert loop.tables.load_replica("tt").at(point.vsg, point.drain).replica_id == pytest.approx(current, rel=1e-3)
+
+
+def test_replica_cascode_in_triode_near_the_clamp():
+    # the bench gives xmrc gds/gm of 0.06 at 1 mA and 2.7 at 4 mA (tt)
+    light = loop.circuit("tt", 1e-3, 100e-12)
+    heavy = loop.circuit("tt", 4e-3, 100e-12)
+    assert light["gds_replica_cascode"] < 0.2 * light["gm_replica_cascode"]
+    assert heavy["gds_replica_cascode"] > 1.5 * heavy["gm_replica_cascode"]
+
+
+def test_clamp_limits_the_replica(monkeypatch):
+    free = loop.bias("tt", 4e-3)["replica"]
+    monkeypatch.setattr(loop, "clamp_resistance", lambda corner, d=loop.DESIGN: 200e3)
+    point = loop.bias("tt", 4e-3)["point"]
+    vbn = loop.operating("nfet_01v8", "tt", 1.0, point.replica_id, 12.0)["vgs"]
+    assert point.replica_id < 0.85 * free
+    assert point.replica_id == pytest.approx((point.drain - vbn) / 200e3, rel=0.01)
+
+
+def test_clamp_past_the_sweep_fails(monkeypatch):
+    monkeypatch.setattr(loop, "clamp_resistance", lambda corner, d=loop.DESIGN: 1e6)
+    with pytest.raises(ValueError, match="top of the replica sweep"):
+        loop.bias("tt", 4e-3)
+
+
+def test_pass_device_from_its_own_fingers():
+    # the psrr bench's pass device at tt and 4 mA: gm 3.62 mS and gds 0.198 mS a unit
+    p = loop.circuit("tt", 4e-3, 100e-12)
+    assert p["gmp"] == pytest.approx(12 * 3.62e-3, rel=0.03)
+    assert p["gdsp"] == pytest.approx(12 * 0.198e-3, rel=0.03)
 
 
 def test_booster_gains_and_the_loop_does_not_see_it():
