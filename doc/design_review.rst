@@ -28,7 +28,7 @@ The runs are named as follows.
      - With a fixed amplifier bias, the no-load output pole (pass device at the ladder's 2 uA) lies near a 3 MHz crossover and leaves 4 to 20 degrees of phase margin, while a slower loop misses PSRR at 100 kHz.
      - critical
      - The amplifier's bias follows the pass current through a 1:800 replica of the pass device. The tail carries 0.38 uA plus 6 times the replica current and each cascode branch 1 uA plus 7 times it, limited by a 100 kOhm res_high_po clamp that bites at 4 mA only at ss_cold. An 8 uA bleed from vout holds about 10 uA in the pass device at no load. sizing/loop.py finds the roots of the full loop.
-     - CI: phase_margin worst 46.4 degrees (ff_hot, no load, observe closed), psrr_100k worst 42.1 dB (ss_cold), iq 18.29 uA (tt).
+     - CI: phase_margin worst 45.7 degrees (ff_hot, no load, observe closed), psrr_100k worst 42.2 dB (ss_cold), iq 19.25 uA (tt).
    * - R2
      - The ladder's poly capacitance and the pair's input form a pole near crossover at fb, which costs up to 71 degrees of margin at 4 mA.
      - major
@@ -38,12 +38,12 @@ The runs are named as follows.
      - Cc2 adds to Cc1 at the pass gate, so a crossover sized as beta gm1 / Cc1 lands at half its value.
      - major
      - The crossover is taken as beta gm1 / (Cc1 + Cc2), and c1 / (Cc1 + Cc2) enters the damping, in sizing/loop.py.
-     - Loop: crossover at fb at tt and 4 mA of 11.6 MHz with Cc2 and 20.6 MHz without. CI: 12.8 MHz with Cc2 (the script is 10% low). On the first cut the bench gave 3.10 MHz with Cc2 against the script's 3.14 MHz.
+     - Loop: crossover at fb at tt and 4 mA of 11.7 MHz with Cc2 and 20.9 MHz without. CI: 12.8 MHz with Cc2 (the script is 9% low). On the first cut the bench gave 3.10 MHz with Cc2 against the script's 3.14 MHz.
    * - R4
      - With vref present from t = 0 the pass gate must slew 0.45 to 0.7 V when vout meets the reference, and the output peaks at 1.28 to 1.39 V against 1.3 V.
      - major
      - ldo_soft_start, 229 kOhm of res_xhigh_po and 9.8 pF of cap_mim_m3_1 (2.25 us at tt), and a tail that the replica raises while the pass device is in dropout.
-     - CI: startup peak 1.207 V at worst, settling 18.8 us at worst (ss_cold, 1.5 V, see R14 and R22). Review on the first cut with the RC shorted: the soft start removed less than 1 mV of overshoot there, and is kept because it also holds vref_int against the tail's coupling through the pair.
+     - CI: startup peak 1.212 V at worst, settling 18.9 us at worst (ss_cold, 1.5 V, see R14 and R22). Review on the first cut with the RC shorted: the soft start removed less than 1 mV of overshoot there, and is kept because it also holds vref_int against the tail's coupling through the pair.
    * - R5
      - A check on every node trips on vref and the ibias diode while vin is below 0.5 V, tst_out counts while the switch is open, and DC and AC benches take false operating points of res_xhigh_po unchecked.
      - major
@@ -58,12 +58,12 @@ The runs are named as follows.
      - A pass device that leaks 1 uA at vsg 0.1 V sits at vsg near 0.13 V at no load, ff_hot and 1.95 V, which takes the amplifier's PMOS sources out of saturation.
      - minor
      - Pass device at L = 0.18 um, and the 8 uA bleed, which keeps about 10 uA in the pass device at no load.
-     - CI: regulation at ff_hot, vout_max 1.2041 V. See R18 for the pmos cascode at ff_hot and light load.
+     - CI: regulation at ff_hot, vout_max 1.2055 V. See R18 for the pmos cascode at ff_hot and light load.
    * - R8
      - The plan's undershoot check S / (CL wn^2) passed designs whose pass gate slews too slowly, for example 132 mV with c1 = 2 pF.
      - minor
      - The gate-charge estimate (c1 dVg - I_tail t) / (Cc1 + Cc2) in sizing/loop.py.
-     - CI: undershoot 125.5, 110.8 and 144.8 mV (tt, ss_cold, ff_hot). Loop prints 198, 159 and 260 mV: the estimate leaves out the tail that the replica adds during the edge, so it no longer bounds this design (see R17).
+     - CI: undershoot 122.7, 107.7 and 144.1 mV (tt, ss_cold, ff_hot). Loop prints 183, 150 and 235 mV: the estimate leaves out the tail that the replica adds during the edge, so it no longer bounds this design (see R17).
    * - R9
      - Sink edges allowed from 0.5 to 2 us make the tester's step a different test from the specification's 1 us edges.
      - minor
@@ -73,7 +73,7 @@ The runs are named as follows.
      - Broken at the pass gate, the first cut had 59, 53, 22, 13.5, 11 and 9.5 degrees at 0, 10 uA, 100 uA, 400 uA, 1 mA and 4 mA (tt), and a 5% load step rang for about nine cycles at 45 MHz at 4 mA. The stability bench broke the loop at fb only.
      - critical
      - The stability bench breaks the loop at the pass gate and at fb (project row phase_margin_between at 100 uA, 400 uA and 1 mA). The cascode branches carry 7 times the replica current (48 uA at 4 mA) in nfet_01v8_lvt 40/0.35 and pfet_01v8_lvt 100/0.35, Cc1 = Cc2 = 0.98 pF, the pass device is 960 um, and the replica path is low-passed at 0.8 MHz. The design failures describe the steps.
-     - CI: phase_margin 54.7, 50.9 and 46.4 degrees and phase_margin_between 58.1, 53.1 and 51.3 degrees (tt, ss_cold, ff_hot, worst over both breaks and observe open and closed). Smallstep on the first cut: rings of 6.07, 23.7 and 45.9 MHz with damping 0.18, 0.10 and 0.08 at 100 uA, 1 mA and 4 mA, against the script's least-damped pairs of 5.1, 19.8 and 45.0 MHz (16%, 16% and 2% low). Smallstep on this revision: no ring at any of the three loads (damping above about 0.7, doc/ring_4ma.png). Loop: least-damped pair 40.2 MHz with damping 0.51 (ss_cold, 1 mA); the 0.55 target is missed from 400 uA to 4 mA at ss_cold (0.51 to 0.55), and the 55 degree target is missed at ss_cold and ff_hot and at tt and 4 mA (54.7 degrees).
+     - CI: phase_margin 54.6, 50.7 and 45.7 degrees and phase_margin_between 57.7, 52.8 and 51.1 degrees (tt, ss_cold, ff_hot, worst over both breaks and observe open and closed). Smallstep on the first cut: rings of 6.07, 23.7 and 45.9 MHz with damping 0.18, 0.10 and 0.08 at 100 uA, 1 mA and 4 mA, against the script's least-damped pairs of 5.1, 19.8 and 45.0 MHz (16%, 16% and 2% low). Smallstep on this revision: no ring at any of the three loads (damping above about 0.7, doc/ring_4ma.png). Loop, with the replica's current from a kit sweep of the replica branch: least-damped pair 0.31 MHz with damping 0.45 (ff_hot, no load, 110 pF; 0.48 at 100 pF), and 0.54 and 0.49 at ss_cold at 1 mA and 4 mA, below the plan's 0.5 at those points, where the bench's gate break reads 45.7 to 47.0 degrees (ff_hot, no load) and 50.7 to 52.4 degrees (ss_cold, 4 mA). The 55 degree target is missed at ss_cold, at ff_hot and at tt (54.6 degrees).
    * - R11
      - Under mismatch, regulation runs at tt and 1.5 V lost 4 of 200 samples (overflow in the res_xhigh_po body, vout at 2.26 V), ff_hot lost 2 of 30 with fb at -1474 V, and 7 of 200 converged 19 to 30 mV low at no load, which the operating check accepts.
      - major
@@ -83,7 +83,7 @@ The runs are named as follows.
      - The tester's step applied 0 to 4 mA to a pass gate parked near vin, because the 10 uA leg was released at once and the 4 mA leg's ramp node needed 2.2 to 3.4 us to reach threshold, and vout fell 190 to 220 mV.
      - major
      - The 10 uA leg stays on beneath 1 mA and 4 mA (the logic's decode), the upper legs start their ramps within 50 ns of their enable, and the system bench closes the switch in a word of its own and waits before the 4 mA word.
-     - CI: tester_undershoot 115.3, 92.1 and 138.8 mV (project row, at most 150 mV), function 2.63, 3.06 and 4.09 mV (tt, ss_cold, ff_hot).
+     - CI: tester_undershoot 113.4, 90.4 and 138.8 mV (project row, at most 150 mV), function 5.9, 4.3 and 5.7 mV (tt, ss_cold, ff_hot).
    * - R13
      - At no load the replica, a 1.2 um by 0.18 um finger in weak inversion, sets about half of the tail at ff_hot. Its threshold sigma of 12.6 mV scales the replica current by 1.34 a sigma, and a 2-sigma strong replica takes the no-load margin at ff_hot from 48.5 to about 41.6 degrees (hand estimate on the script's model).
      - major
@@ -93,7 +93,7 @@ The runs are named as follows.
      - Start-up at ss_cold and 1.5 V settles at 19.5 us against 20 us, because the amplifier wakes only once vin is near 1.5 V and the output then rises at the tail floor over Cc1 + Cc2 (0.14 V/us).
      - major
      - Tried: a doubled pull on vbp during the ramp (19.6 us, no gain) and a tail floor of 0.5 uA (fb pulled 0.1 V below ground as the tail woke, and 44.4 degrees at ff_hot with no load). The 0.33 uA floor stays. A start-up current that acts only while vout is low is the remedy left.
-     - On the schematic before the core was drawn: startup settling 16.6, 19.5 and 15.1 us (tt, ss_cold, ff_hot), crossings 15.1 to 18.4 us. The extracted core missed the row (R22). CI now: 16.3, 18.8 and 13.2 us.
+     - On the schematic before the core was drawn: startup settling 16.6, 19.5 and 15.1 us (tt, ss_cold, ff_hot), crossings 15.1 to 18.4 us. The extracted core missed the row (R22). CI now: 16.9, 18.9 and 14.8 us.
    * - R15
      - The stability bench at ss_cold, 4 mA and observe open converged with tst_out at -0.37 V and vout at 1.168 V, so that row printed no figure.
      - major
@@ -102,7 +102,7 @@ The runs are named as follows.
    * - R16
      - Damping at ss_cold from 400 uA to 4 mA is 0.51 to 0.52 in the script, and the replica clamp in the script leaves out the replica's cascode, which gives 0.506 with the operating point's replica current.
      - minor
-     - None in this revision. The bench's gate break at those loads reads 49.0 to 55.2 degrees.
+     - The script now takes the replica's current from a kit sweep of the replica branch with its cascode, solved on the clamp's load line, and reads 0.59, 0.54 and 0.49 at 400 uA, 1 mA and 4 mA. No circuit change in this revision.
      - Loop and CI as in R10.
    * - R17
      - Undershoot is 122.8, 109.1 and 143.2 mV against the plan's 100 mV target and the first cut's 99, 90 and 114 mV, and the script's gate-charge estimate reads 1.46 to 1.83 times the bench.
@@ -113,17 +113,17 @@ The runs are named as follows.
      - At ff_hot and light load the output pmos cascode has 0.11 to 0.135 V across it, and the amplifier's gain there is about 50 dB against the plan's 60 dB.
      - minor
      - Tried: a wider pmos cascode bias diode (24/2), which gives the cascode more room but cost about 2 dB of PSRR at 1 kHz at ss_cold in a trial with the 1:200 replica. The 8/2 diode stays.
-     - CI: vout_high 1.2041 V at ff_hot and 1.95 V.
+     - CI: vout_high 1.2055 V at ff_hot and 1.95 V.
    * - R19
      - Input offset sigma at no load is 3.0 to 3.5 mV by hand, because the sinks and sources carry 5 to 6 times the pair's current there.
      - minor
      - None. The 2 mV budget was the plan's share of the output error, and the specification's output rows under mismatch, which CI runs with 30 seeds at every corner and at both supply ends, hold with 16.7 mV to spare.
-     - Mismatch as in R6 (2.7 to 3.0 mV from 30 seeds, schematic). CI: vout_low_mismatch 1.1867 V and vout_high_mismatch 1.2140 V at worst (core extracted). Closed with the plan's budget missed.
+     - Mismatch as in R6 (2.7 to 3.0 mV from 30 seeds, schematic). CI: vout_low_mismatch 1.1913 V and vout_high_mismatch 1.2168 V at worst (core extracted). Closed with the plan's budget missed.
    * - R20
      - sizing/loop.py caps the pass device's gm/ID at 13 to 17 below 400 uA, where the tables end, and reads the no-load margins 2.5 to 7 degrees high.
      - minor
      - None. The bench, not the script, judges the margins.
-     - Loop against CI: no load at ff_hot, 54.2 against 47.6 degrees at the gate break, observe open.
+     - Loop against CI: no load at ff_hot, 48.7 against 47.0 degrees at the gate break, observe open, now that the replica's current comes from a kit sweep of the replica branch.
 
    * - R21
      - Magic extracts 41 fF between each MIM's met4 top plate and its met3 bottom plate beyond the kit's model, so Cc1 and Cc2 came out 4% large, and the drawn pair's n-well puts 55 fF from tail to vss.
@@ -134,7 +134,7 @@ The runs are named as follows.
      - On the extracted core the start-up at ss_cold and 1.5 V took 20.29 us, and 20.09 us with the smaller capacitors, because the tail's well must follow fb up at half the output's rate.
      - major
      - The tail floor is 0.38 uA (the three floor units 2.3 um wide), which costs 1.4 degrees of no-load margin at ff_hot. A start-up boost on vout was tried and dropped (design failures).
-     - CI: startup settling 16.3, 18.8 and 13.2 us (tt, ss_cold, ff_hot). Schematic: 15.9, 18.3 and 13.0 us.
+     - CI: startup settling 16.9, 18.9 and 14.8 us (tt, ss_cold, ff_hot). Schematic: 16.4, 18.0 and 14.4 us.
    * - R23
      - With the raised floor, fb went to -0.10 to -0.12 V in the start-up at tt at every supply and in the system bench at tt, on the extracted and the schematic core, and the bench's check refused those runs. The sources' 3 pF of gate held vbp near vin during the supply ramp, so the sources, cascodes and sinks woke only near 1.4 V, after the lvt tail, which charged fold and tail to 0.77 V and then discharged them through the pair.
      - major
@@ -149,7 +149,7 @@ The runs are named as follows.
      - The settling after the load step is set by the soft start's own time constant, because the tail's swing couples through the pair into vref_int.
      - major
      - None in this revision.
-     - CI: settling 3.34, 3.22 and 3.10 us (tt, ss_cold, ff_hot). A soft start of two thirds of its resistance gave 2.33, 1.10 and 2.21 us in a trial beside the benches, on the schematic of an earlier cut of the booster, with the start-up unchanged.
+     - CI: settling 3.34, 3.28 and 3.12 us (tt, ss_cold, ff_hot). A soft start of two thirds of its resistance gave 2.33, 1.10 and 2.21 us in a trial beside the benches, on the schematic of an earlier cut of the booster, with the start-up unchanged.
    * - R26
      - After a fast release the output dips 80 to 90 mV below its level.
      - minor
@@ -206,7 +206,7 @@ The worst phase margin was 49.5 degrees at the locked loads and 52.2 degrees at 
 The drawn core
 --------------
 
-The table gives each row's worst value at each corner on the schematic core (``make schematic``) and on the extracted core (CI), both on this revision.
+The table gives each row's worst value at each corner on the schematic core (``make schematic``) and on the extracted core (CI), both on this revision, with the booster drawn.
 The blocks around the core are schematics in both.
 Rows whose figures did not move (the test sink's current, edge and delay) are left out.
 
@@ -223,96 +223,120 @@ Rows whose figures did not move (the test sink's current, edge and delay) are le
      - >= 1.17
      - 1.1993 / 1.1993
      - 1.1990 / 1.1990
-     - 1.1998 / 1.1998
+     - 1.1999 / 1.1999
    * - vout_high, V
      - <= 1.23
-     - 1.2025 / 1.2027
-     - 1.2018 / 1.2020
-     - 1.2039 / 1.2041
+     - 1.2038 / 1.2041
+     - 1.2029 / 1.2033
+     - 1.2053 / 1.2055
    * - vout_low_mismatch, V
      - >= 1.17
-     - 1.1920 / 1.1876
-     - 1.1911 / 1.1867
-     - 1.1925 / 1.1884
+     - 1.1908 / 1.1920
+     - 1.1893 / 1.1913
+     - 1.1931 / 1.1927
    * - vout_high_mismatch, V
      - <= 1.23
-     - 1.2140 / 1.2130
-     - 1.2136 / 1.2127
-     - 1.2150 / 1.2140
+     - 1.2183 / 1.2161
+     - 1.2178 / 1.2155
+     - 1.2195 / 1.2168
    * - iq, uA
      - <= 30
-     - 18.24 / 18.29
+     - 19.18 / 19.25
      -
      -
    * - phase_margin, deg
      - >= 45
-     - 54.3 / 54.7
-     - 49.5 / 50.9
-     - 46.7 / 46.4
+     - 53.7 / 54.6
+     - 49.1 / 50.7
+     - 46.1 / 45.7
    * - phase_margin_between, deg
      - >= 45
-     - 57.2 / 58.1
-     - 52.1 / 53.1
-     - 51.5 / 51.3
-   * - crossover at 4 mA, gate / fb break, MHz
-     -
-     - 81.7 / 14.3, 77.1 / 12.8
-     - 83.0 / 10.8, 78.1 / 9.8
-     - 71.0 / 15.8, 67.7 / 14.6
+     - 56.6 / 57.7
+     - 51.6 / 52.8
+     - 51.3 / 51.1
+   * - phase_margin_boost_off, deg
+     - >= 45
+     - 53.7 / 54.6
+     - 49.1 / 50.7
+     - 46.0 / 45.7
    * - undershoot, mV
      - <= 150
-     - 116.8 / 125.5
-     - 103.8 / 110.8
-     - 136.7 / 144.8
+     - 114.2 / 122.7
+     - 100.7 / 107.7
+     - 135.6 / 144.1
    * - settling, us
      - <= 4
-     - 3.11 / 3.33
-     - 2.96 / 3.26
-     - 2.94 / 3.10
+     - 3.12 / 3.34
+     - 2.97 / 3.28
+     - 2.95 / 3.12
    * - overshoot, mV
      - <= 150
-     - 40.4 / 43.4
-     - 37.7 / 40.4
-     - 44.8 / 47.3
+     - 38.1 / 41.0
+     - 36.1 / 38.8
+     - 42.3 / 44.8
    * - psrr_1k, dB
      - >= 46
-     - 50.9 / 50.8
-     - 47.5 / 47.8
-     - 51.1 / 51.1
+     - 51.0 / 51.0
+     - 47.7 / 48.0
+     - 51.2 / 51.2
    * - psrr_100k, dB
      - >= 26
-     - 45.6 / 44.0
-     - 43.1 / 42.1
-     - 46.3 / 44.5
+     - 48.9 / 47.1
+     - 43.0 / 42.2
+     - 49.2 / 47.0
    * - psrr_1meg, dB (stretch)
      - >= 20
-     - 29.1 / 28.5
-     - 25.7 / 25.1
-     - 30.5 / 30.3
+     - 55.6 / 54.8
+     - 35.8 / 35.0
+     - 60.0 / 60.9
+   * - psrr_1meg_boost, dB
+     - >= 30
+     - 40.6 / 38.2
+     - 35.8 / 34.9
+     - 42.8 / 41.3
+   * - psrr_1meg_light, dB
+     - >= 20
+     - 13.9 / 13.1
+     - 13.4 / 12.5
+     - 14.1 / 13.5
+   * - boost_gain, dB
+     - >= 6
+     - 9.6 / 8.6
+     - 9.3 / 8.4
+     - 9.6 / 8.6
+   * - line_step, mV
+     - <= 50
+     - 25.9 / 32.0
+     - 28.3 / 34.6
+     - 24.7 / 30.0
+   * - mode_switching, mV
+     - <= 50
+     - 3.4 / 3.7
+     - 2.4 / 2.7
+     - 5.4 / 5.6
    * - startup_time, us
      - <= 20
-     - 15.9 / 16.3
-     - 18.3 / 18.8
-     - 13.0 / 13.2
+     - 16.4 / 16.9
+     - 18.0 / 18.9
+     - 14.4 / 14.8
    * - startup_peak, V
      - <= 1.3
-     - 1.205 / 1.206
-     - 1.203 / 1.204
-     - 1.207 / 1.207
+     - 1.209 / 1.210
+     - 1.206 / 1.207
+     - 1.212 / 1.212
    * - function, mV
      - <= 30
-     - 2.13 / 2.63
-     - 2.28 / 3.06
-     - 3.90 / 4.09
+     - 5.2 / 5.9
+     - 3.0 / 4.3
+     - 5.4 / 5.7
    * - tester_undershoot, mV
      - <= 150
-     - 107.3 / 115.3
-     - 85.7 / 92.1
-     - 130.8 / 138.8
+     - 105.5 / 113.4
+     - 84.1 / 90.4
+     - 130.3 / 138.8
 
-The schematic core carries no wire loads now, so the extracted core's wiring shows in full.
-The undershoot grows by 7 to 8 mV at every corner, and the settling by 0.16 to 0.30 us, from the 80 fF of wiring on the pass gate (53 fF of it to vin, inside the finger array) and the 30 fF on drive.
-The margin at ff_hot with no load moves by 0.2 degrees, and the crossovers at 4 mA fall by 5 to 11%.
-The extremes of the output under mismatch differ by up to 4.6 mV, because the extracted core is simulated finger by finger and each finger draws its own mismatch, so the same seed gives another sample.
-Every row is met on the extracted core.
-The thinnest margins are the no-load phase margin at ff_hot (1.4 degrees), the undershoot at ff_hot (5.2 mV) and PSRR at 1 kHz at ss_cold (1.8 dB).
+The undershoot grows by 7 to 9 mV at every corner, and the settling by 0.17 to 0.31 us, from the wiring on the pass gate and on drive.
+The line bench's deviation grows by 5 to 6 mV and the booster's gain at 1 MHz falls by about 1 dB, because the extracted plate capacitance of Cc2 (40 fF from cc2 to vout) adds to the current that the booster must return; with it removed the rejection at 1 MHz and 1 mA at tt came back by 2.1 dB, and Cps's own 42 fF of plate capacitance returns part of it.
+The margin at ff_hot with no load falls by 0.3 degrees to 45.7 degrees, and the extremes of the output under mismatch differ by up to 2.7 mV, because the extracted core draws each finger's own mismatch.
+Every row is met on the extracted core but the booster's 20 dB at 10 uA, which stands on the pending list.
+The thinnest margins are the no-load phase margin at ff_hot (0.75 degrees), the undershoot at ff_hot (5.9 mV) and PSRR at 1 kHz at ss_cold (2.0 dB).
