@@ -167,6 +167,7 @@ Curves
 
 The loop gain is broken at the pass gate by Tian's method, and the phase margin is the worse of the breaks at the pass gate and at fb.
 The booster's curves are from the psrr bench, which runs the booster on and then off in one deck, the line bench's supply edges and the modes bench's load ramp with boost_off toggled.
+At 4 mA the booster's injection cancels the supply's path to the output near 0.8 MHz, so the rejection at the carrier sits on the flank of that notch and moves with the corner (35.0 dB at ss_cold against 54.8 dB at tt).
 
 Records on the model
 --------------------

@@ -144,7 +144,7 @@ The runs are named as follows.
      - A supply edge of 1.5 to 1.95 V in 1 us at no load moved vout by +117 and -128 mV, because Cc2 draws Cc2 dvin/dt out of the pmos cascode, whose node follows vin, and the no-load tail cannot replace it.
      - major
      - The PSRR booster (R30, R31) and the line bench (project row line_step, at most 50 mV at 0, 10 uA and 4 mA).
-     - CI: line_step 32.0, 34.6 and 30.0 mV at no load, 25.8, 28.1 and 23.2 mV at 10 uA and 2.2 to 2.4 mV at 4 mA (tt, ss_cold, ff_hot). The rising edge is the worse one, where the booster's 0.5 uA must carry Cps dvin/dt.
+     - CI: line_step 32.0, 34.6 and 30.0 mV at no load, 25.8, 28.1 and 23.2 mV at 10 uA and 2.2 to 2.4 mV at 4 mA (tt, ss_cold, ff_hot). The rising edge is the worse one, where the booster's 0.5 uA must carry Cps dvin/dt, and at no load its peak is followed by one dip of about 10 mV below the level before the output settles, within about 2 us (doc/line.png).
    * - R25
      - The settling after the load step is set by the soft start's own time constant, because the tail's swing couples through the pair into vref_int.
      - major

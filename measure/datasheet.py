@@ -332,7 +332,7 @@ def plots(build, out):
 
     fig, (supply, output) = plt.subplots(2, 1, figsize=(6, 4.6), dpi=90, sharex=True)
     supply.set_title("supply edges 1.5 to 1.95 V and back in 1 us, tt", fontsize=9)
-    for load, colour in (("0.0", "tab:blue"), ("1e-05", "tab:green"), ("0.004", "tab:red")):
+    for load, colour in (("0", "tab:blue"), ("1e-05", "tab:green"), ("0.004", "tab:red")):
         trace = read_wrdata(spec / "line" / f"tt_iload_{load}" / "line.dat")
         time = scale(trace, "time", "line.dat")
         output.plot(time * 1e6, column(trace, "v(vout)", "line.dat"), color=colour, lw=1,

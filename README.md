@@ -87,7 +87,8 @@ Its rejection at 10 uA misses the project's 20 dB (best 12.5 dB at ss_cold): the
 The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
 The Verilog-A model's undershoot lies within 1.8, 7.8 and 4.8% of the extracted transistors' (tt, ss_cold, ff_hot, `signoff sim signoff/bidlo.toml model` on this revision).
 The thinnest margins are the no-load phase margin at ff_hot (0.75 degrees), the undershoot at ff_hot (5.9 mV), PSRR at 1 kHz at ss_cold (2.0 dB) and the start-up at ss_cold (1.1 us).
-The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt, and the undershoot target of 100 mV at every corner.
+The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt, the undershoot target of 100 mV at every corner, and the damping of 0.5 at ff_hot with no load (0.45 to 0.48 in sizing/loop.py) and at ss_cold and 4 mA (0.49).
+The sizing script's rejection at 1 MHz lies within 3 dB of the psrr bench (schematic) at 8 of the 9 corners and loads, and 3.4 dB low at tt and 4 mA, where the gm/ID tables hold the sinks' and cascodes' conductance at other drain voltages than theirs.
 Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA, before the booster) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
 The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
