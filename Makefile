@@ -60,7 +60,7 @@ REVIEW := signoff sim review/bidlo_review.toml -j 4
 review: all
 	mkdir -p $(BUILD)/review
 	sed '/^xcc2 /d' ip/ldo_core.spice > $(BUILD)/review/ldo_core_without_cc2.spice
-	printf '.subckt ldo_soft_start vref vref_int vss\nrshort vref vref_int sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends ldo_soft_start\n' \
+	printf '.subckt ldo_soft_start vin vss vref vref_int pref\nrshort vref vref_int sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends ldo_soft_start\n' \
 		> $(BUILD)/review/ldo_soft_start_shorted.spice
 	$(REVIEW) ladder_ac --corner tt,ss_cold,ff_hot --out $(BUILD)/review/ladder
 	$(PYTHON) sizing/loop.py | tail -3

@@ -88,10 +88,20 @@ def loadstep(folder):
     undershoot = before - lowest(time, vout, rise, fall)
     overshoot = highest(time, vout, fall, time[-1]) - before
     settle = settling_time(time, vout, loaded, 3e-3, rise, fall)
+    settle_fine = settling_time(time, vout, loaded, 1.2e-3, rise, fall)
+
+    # the dip that follows the release's peak, against the level the output settles to
+    window = time >= fall
+    peak = time[window][np.argmax(vout[window])]
+    final = time_mean(time, vout, time[-1] - 1e-6, time[-1])
+    low = lowest(time, vout, peak, time[-1])
     return [
         ("undershoot_mv", undershoot * 1e3),
         ("overshoot_mv", overshoot * 1e3),
         ("settle_us", settle * 1e6),
+        ("settle_fine_us", settle_fine * 1e6),
+        ("release_low_v", low),
+        ("release_dip_mv", (final - low) * 1e3),
     ]
 
 

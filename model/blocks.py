@@ -271,8 +271,9 @@ def magnitude_values(path):
 
 
 def soft_start_deck(include, vref, load):
+    """The soft start's filter alone: vin and pref at ground hold its hand-over switch open."""
     lines = ["bidlo model: soft start", *include,
-             f"vref top 0 dc {vref} ac 1", "xsoft top out 0 ldo_soft_start", f"cload out 0 {load:.4g}",
+             f"vref top 0 dc {vref} ac 1", "xsoft 0 0 top out 0 ldo_soft_start", f"cload out 0 {load:.4g}",
              ".control", "set num_threads=1", "ac dec 20 1k 100meg", "let v_mag = abs(v(out))",
              "set wr_singlescale", "set wr_vecnames", "wrdata soft_start.dat v_mag", ".endc", ".end", ""]
     return "\n".join(lines)

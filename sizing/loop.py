@@ -67,6 +67,8 @@ POLY_CAP = 0.106e-15          # F/um2, poly resistor to substrate
 SIDEWALL = 0.11e-15           # F/um, pass drain perimeter at 0.6 V reverse bias, from its capbd at tt
 GATE_OXIDE = 7.8e-15          # F/um2, nfet_01v8 in inversion (the low-pass capacitor)
 SWITCH_RES = 1.5e3            # xpon and xpoff with the gate at vss, from the operating point at tt
+HANDOVER_RES = 1.5e3          # the soft start's switch, closed, at tt
+REFERENCE_SOURCE = 10e3       # the reference's source resistance in the benches
 EDGE_TIME = 0.1e-6            # tail current's share of the gate charge in the undershoot
 RAMP_TIME = 10e-6
 
@@ -157,6 +159,10 @@ def check_netlist(d=DESIGN, folder=ROOT / "ip"):
 def mim(side, corner):
     c = CORNERS[corner]
     return c["mim"] * (side + c["mim_dw"]) ** 2
+
+
+def parallel(first, second):
+    return first * second / (first + second)
 
 
 def xhigh_po(corner, width, length):
@@ -368,7 +374,7 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
         gmbs_replica_cascode=b["point"].cascode_gmbs,
         c_replica=junction * (d["replica_w"] + d["replica_cascode_w"]), c_replica_cascode_gate=mrc["cgs"],
         c_soft_start=mim(d["soft_start_side"], corner),
-        g_soft_start=1 / (2 * xhigh_po(corner, d["soft_start_w"], d["soft_start_l"])),
+        g_soft_start=1 / (REFERENCE_SOURCE + parallel(HANDOVER_RES, 2 * xhigh_po(corner, d["soft_start_w"], d["soft_start_l"]))),
         g_clamp=1 / clamp_resistance(corner, d), g_filter=1 / clamp_resistance(corner, d),
         g_replica_diode=mr["gm"] + mr["gds"], c_replica_diode=mr["cgg"],
         gm_tail_sink=mr["gm"] * d["tail_gain"] / units, gds_tail_sink=mr["gds"] * d["tail_gain"] / units,
@@ -560,7 +566,7 @@ def admittance(p, joined, booster=True, supply=False):
     cap("vbnf", "vtail", p["c_tail_sink_drain"])
     cap("vbnf", "vbp", p["c_source_sink_drain"])
 
-    # vref_int behind the soft start; the pair and xmrc couple tail and repd into it
+    # vref_int on the reference through the soft start's closed switch; the pair and xmrc couple tail and repd into it
     cap("vref_int", None, p["c_soft_start"])
     conductance("vref_int", None, p["g_soft_start"])
 

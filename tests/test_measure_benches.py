@@ -107,7 +107,11 @@ def test_stability_missing_column_fails(tmp_path, cases):
 
 # loadstep
 
-def write_loadstep(folder, sign=1):
+def dip(time, centre, depth):
+    return depth * np.exp(-(((time - centre) / 0.2e-6) ** 2))
+
+
+def write_loadstep(folder, sign=1, dips=(), ripple=0.0, output="v(vout)"):
     time = np.round(np.linspace(0, 62e-6, 62001), 15)
     load = np.interp(time, [0, 20e-6, 21e-6, 41e-6, 42e-6, 62e-6], [10e-6, 10e-6, 4e-3, 4e-3, 10e-6, 10e-6])
     # the output starts to move 40 ns after each edge start at 20.01 and 41.01 us
@@ -116,10 +120,13 @@ def write_loadstep(folder, sign=1):
     vout = np.full(time.size, 1.2)
     loaded = (time >= rise) & (time < fall)
     vout[loaded] = 1.19 - 0.09 * np.exp(-(time[loaded] - rise) / tau)
+    vout[loaded] += ripple * np.sin(2 * np.pi * 1e6 * time[loaded])
     released = time >= fall
     vout[released] = 1.2 + 0.05 * np.exp(-(time[released] - fall) / tau)
+    for centre, depth in dips:
+        vout -= dip(time, centre, depth)
     write_wrdata(folder / "loadstep.dat", {
-        "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout, "iload": sign * load,
+        "time": time, "v(vin)": np.full(time.size, 1.8), output: vout, "iload": sign * load,
         "v(xdut.fb)": vout / 2,
     })
 
@@ -130,6 +137,40 @@ def test_loadstep_figures(tmp_path):
     assert result["undershoot_mv"] == pytest.approx(100, abs=0.5)
     assert result["overshoot_mv"] == pytest.approx(50, abs=0.5)
     assert result["settle_us"] == pytest.approx(0.04 + 0.5 * np.log(30), abs=0.01)
+    assert result["settle_fine_us"] == pytest.approx(0.04 + 0.5 * np.log(75), abs=0.01)
+    assert result["release_low_v"] == pytest.approx(1.2, abs=1e-4)
+    assert result["release_dip_mv"] == pytest.approx(0, abs=0.1)
+
+
+@pytest.mark.parametrize("dips", [
+    ((44e-6, 0.08), (47e-6, 0.03)),
+    ((44e-6, 0.03), (47e-6, 0.08)),
+])
+def test_loadstep_release_dip_is_the_deepest_after_the_peak(tmp_path, dips):
+    write_loadstep(tmp_path, dips=dips)
+    result = figures("loadstep", tmp_path)
+    assert result["release_dip_mv"] == pytest.approx(80, abs=0.5)
+    assert result["release_low_v"] == pytest.approx(1.12, abs=5e-4)
+
+
+def test_loadstep_release_dip_ignores_the_undershoot(tmp_path):
+    write_loadstep(tmp_path, dips=((45e-6, 0.02),))
+    result = figures("loadstep", tmp_path)
+    assert result["undershoot_mv"] == pytest.approx(100, abs=0.5)
+    assert result["release_dip_mv"] == pytest.approx(20, abs=0.5)
+
+
+def test_loadstep_ripple_between_the_bands_delays_only_the_fine_settling(tmp_path):
+    write_loadstep(tmp_path, ripple=2e-3)
+    result = figures("loadstep", tmp_path)
+    assert 0.04 + 0.5 * np.log(30) <= result["settle_us"] <= 0.04 + 0.5 * np.log(90)
+    assert result["settle_fine_us"] > 20
+
+
+def test_loadstep_without_the_output_fails(tmp_path):
+    write_loadstep(tmp_path, output="v(out)")
+    with pytest.raises(MeasureError, match="v\\(vout\\)"):
+        figures("loadstep", tmp_path)
 
 
 def test_loadstep_with_the_load_sign_swapped_fails(tmp_path):
