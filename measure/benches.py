@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from .abnormal import open_bias, short
 from .check import operating_check
 from .data import MeasureError, column, read_facts, read_wrdata, scale
 from .loop import margins, tian_loop_gain
@@ -491,6 +492,8 @@ BENCHES = {
     "ladder_ac": ladder_ac,
     "smallstep": smallstep,
     "offset": offset,
+    "open_bias": open_bias,
+    "short": short,
 }
 
 
