@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch model-records
+.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch model-records open-bias short-output
 
 all: tables rtl layout
 
@@ -153,3 +153,28 @@ MODEL_RECORDS := $(BUILD)/model_records
 model-records: all
 	signoff sim signoff/bidlo.toml model --corner tt,ss_cold,ff_hot -j 2 --out $(MODEL_RECORDS)/fit
 	$(PYTHON) -m model.records $(MODEL_RECORDS)/fit $(MODEL_RECORDS)
+
+# The review configuration lists the core's schematic only, so these runs take the netlist
+# that signoff extracts from the drawn core in its place; the sign-off simulates the same one.
+EXTRACTED_CORE := $(BUILD)/extracted/ldo_core.spice
+
+$(EXTRACTED_CORE): $(BUILD)/layout/ldo_core.gds
+	signoff extract signoff/bidlo.toml ldo_core
+
+# power-up with the ibias source at 0 A, then 10 uA and the 10 uA to 4 mA step, once, outside the sign-off
+# Each corner gets its own time to come up on the replica loop alone, which is longest at ss_cold.
+OPEN_BIAS := $(BUILD)/review/open_bias
+OPEN_BIAS_HOLDS := ff_hot=0.3e-3 tt=1.5e-3 ss_cold=4e-3
+
+open-bias: all $(EXTRACTED_CORE)
+	status=0; \
+	for pair in $(OPEN_BIAS_HOLDS); do \
+		corner=$${pair%%=*}; hold=$${pair##*=}; \
+		signoff sim review/bidlo_review.toml open_bias --corner $$corner --at bias=0 --at hold=$$hold --at step=20e-9 \
+			-D core=$(EXTRACTED_CORE) --out $(OPEN_BIAS)/$$corner || status=1; \
+	done; exit $$status
+
+# load sweep past regulation and vout shorted to vss through 1 Ohm, once, outside the sign-off
+short-output: all $(EXTRACTED_CORE)
+	signoff sim review/bidlo_review.toml short --corner tt,ss_cold,ff_hot -j 2 -D core=$(EXTRACTED_CORE) \
+		--out $(BUILD)/review/short

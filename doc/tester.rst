@@ -76,7 +76,7 @@ Sequence
 --------
 
 1. Power. Apply vin at 1.8 V, vref and ibias, with tst_rst_n low, and wait 25 us (start-up settles within 20 us at every corner).
-2. Quiescent current. With the logic in reset (sink off, switch open), read the vin current.
+2. Quiescent current. With the logic in reset (sink off, switch open), read the vin current and hold it to the upper and the lower limit.
 3. Release tst_rst_n, load the word 1001 (observe, 10 uA) and wait 10 us. The output settles at 10 uA, and tst_out follows vout within 1 mV in under 0.2 us of the switch closing.
 4. DC output. Read tst_out.
 5. Load step. Load the word 1111 (observe, strobe, 4 mA), which leaves the sink at 10 uA. Then give further rising edges of tst_clk with tst_load high, at most one each 10 us, so that the output settles (within 4 us at every corner) between steps. Each odd edge steps the sink up to 4 mA and each even edge back to 10 uA. Capture tst_out from 1 us before each edge to 8 us after it.
@@ -103,6 +103,10 @@ The output limits allow for the observe path's error, which is under 0.001 mV at
      - <= 30 uA
      - <= 28.5 uA
      - the largest rise over tt, 1.32 uA, among the crossings of process, supply and temperature (design review table, section Crossings)
+   * - quiescent current, lower limit, step 2
+     - none
+     - >= 15 uA
+     - set from the lowest figure of a good part, below
    * - DC output at 10 uA, step 4
      - 1.17 to 1.23 V
      - 1.172 to 1.228 V
@@ -117,3 +121,50 @@ The output limits allow for the observe path's error, which is under 0.001 mV at
      - the sink's shift from tt of 0.28 mA down at ss_cold and 0.17 mA up at ff_hot
 
 A part that fails a test limit is rejected, and the limits are recomputed from the figures whenever the datasheet's figures change.
+
+Open ibias
+----------
+
+A part whose ibias is open passes every other test of the sequence.
+The replica loop keeps the amplifier biased on its own, so the output still comes up to 1.2 V and regulates, only slowly and on the ladder's current and little more.
+The lower limit on the quiescent current rejects such a part.
+It is set from the lowest no-load supply current of a good part, 18.23 uA (sf, 1.8 V, 27 C), less three guard bands:
+
+- 0.80 uA, three times the spread over 30 mismatch seeds at tt (sigma 0.27 uA, lowest seed 18.59 uA),
+- 1 uA, because the benches draw ibias from vin and a tester that feeds it from a separate source reads that much less,
+- 1 uA for changes of the circuit that move the quiescent current before release.
+
+This leaves 15.4 uA, rounded down to 15 uA.
+The figures are from the quiescent bench with the core extracted: 19.25, 19.19 and 20.30 uA at tt, ss_cold and ff_hot (``signoff sim signoff/bidlo.toml quiescent``), 18.23 to 20.52 uA at the crossings of review/crossings.toml, and the 30 seeds at tt (``--samples 30``).
+
+``make open-bias`` powers the macro up with the ibias source at 0 A, which is the pin left open, then applies 10 uA and the 10 uA to 4 mA step with 1 us edges.
+The core is the netlist extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - output within 1% of its level (us)
+     - supply current at no load (uA)
+     - highest supply current from 20 us on (uA)
+     - undershoot of the step (mV)
+   * - tt
+     - 615
+     - 2.25
+     - 3.57
+     - 285.3
+   * - ss_cold
+     - 1871
+     - 1.87
+     - 2.48
+     - 275.7
+   * - ff_hot
+     - 113
+     - 3.28
+     - 4.92
+     - 283.5
+
+The output first reaches 1.17 V after 493, 1741 and 51 us (tt, ss_cold, ff_hot), and stays near 1.18 V for another 50 to 110 us before it settles at 1.201 to 1.204 V.
+The step's undershoot is about twice that of a good part (107.7 to 144.1 mV in CI), and the output then settles at 1.199 to 1.201 V at 4 mA.
+At no point after 20 us does such a part draw more than 4.92 uA, so it fails the lower limit whenever step 2 is read, whether or not its output has come up.
