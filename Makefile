@@ -176,5 +176,5 @@ open-bias: all $(EXTRACTED_CORE)
 
 # load sweep past regulation and vout shorted to vss through 1 Ohm, once, outside the sign-off
 short-output: all $(EXTRACTED_CORE)
-	signoff sim review/bidlo_review.toml short --corner tt,ss_cold,ff_hot -j 2 -D core=$(EXTRACTED_CORE) \
+	signoff sim review/bidlo_review.toml overload short --corner tt,ss_cold,ff_hot -j 2 -D core=$(EXTRACTED_CORE) \
 		--out $(BUILD)/review/short

@@ -1,4 +1,4 @@
-bidlo short: load sweep past the output's regulation, then vout shorted to vss through 1 Ohm
+bidlo short: vout shorted to vss through 1 Ohm from 20 us
 .include ip/ldo.spice
 
 * supply, reference and bias
@@ -17,13 +17,6 @@ ctester tst_out 0 10p
 
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off ldo
 
-* The swept sink turns resistive below 0.2 V, as a transistor sink would, so that the
-* sweep can run past the pass device's limit without forcing vout below vss.
-iset 0 load_set dc 0
-rset load_set 0 1
-vsense vout sink dc 0
-bsink sink 0 i = v(load_set) * min(1, max(v(sink), 0) / 0.2)
-
 * 1 Ohm from vout to vss, its conductance ramped in over 1 us from 20 us
 vshort short_on 0 pwl 0 0 20u 0 21u 1
 bshort vout 0 i = v(vout) * v(short_on)
@@ -36,18 +29,13 @@ set num_threads=1
 * Every cold operating point is a 100 us power-up from the nodeset levels, as in the
 * regulation bench, to keep the xhigh_po ladder off its false points.
 optran 0 0 0 1u 100u 0
-set wr_singlescale
-set wr_vecnames
-
-dc iset 0 200m 0.5m
-let iload = i(vsense)
-wrdata short_sweep.dat v(vin) v(vout) iload v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
-
 save v(vin) vvin#branch v(vout) v(short_on) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 tran 10n 60u 0 20n
 let isupply = -i(vvin)
 let ishort = v(vout) * v(short_on)
 let conductance = v(short_on)
+set wr_singlescale
+set wr_vecnames
 wrdata short.dat v(vin) v(vout) isupply ishort conductance v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
 .endc
 .end

@@ -66,24 +66,27 @@ def drop_current(load, vout, drop):
     fallen = np.flatnonzero(vout < vout[0] - drop)
     if not fallen.size:
         raise MeasureError(
-            f"short_sweep.dat: vout never falls {drop * 1e3:g} mV, up to {load.max() * 1e3:.4g} mA"
+            f"overload.dat: vout never falls {drop * 1e3:g} mV, up to {load.max() * 1e3:.4g} mA"
         )
     if np.any(np.diff(load[:fallen[0] + 1]) <= 0):
-        raise MeasureError("short_sweep.dat: the load current does not rise along the sweep")
+        raise MeasureError("overload.dat: the load current does not rise along the sweep")
     return crossings(load, vout, vout[0] - drop, -1)[0]
 
 
-def short(folder):
-    sweep = read_wrdata(folder / "short_sweep.dat")
-    operating_check(sweep, "short_sweep.dat")
-    scale(sweep, "i-sweep", "short_sweep.dat", strict=True)
-    load = column(sweep, "iload", "short_sweep.dat")
-    vout = column(sweep, "v(vout)", "short_sweep.dat")
+def overload(folder):
+    sweep = read_wrdata(folder / "overload.dat")
+    operating_check(sweep, "overload.dat")
+    scale(sweep, "i-sweep", "overload.dat", strict=True)
+    load = column(sweep, "iload", "overload.dat")
+    vout = column(sweep, "v(vout)", "overload.dat")
     if abs(load[0]) > 1e-9:
-        raise MeasureError(f"short_sweep.dat: the sweep starts at {load[0]:.3g} A, not at no load")
+        raise MeasureError(f"overload.dat: the sweep starts at {load[0]:.3g} A, not at no load")
     if abs(vout[0] - VOUT_NOMINAL) > REGULATED:
-        raise MeasureError(f"short_sweep.dat: vout is {vout[0]:.4g} V at no load, a false operating point")
+        raise MeasureError(f"overload.dat: vout is {vout[0]:.4g} V at no load, a false operating point")
+    return [("drop_30mv_ma", drop_current(load, vout, DROP) * 1e3)]
 
+
+def short(folder):
     trace = read_wrdata(folder / "short.dat")
     operating_check(trace, "short.dat")
     time = scale(trace, "time", "short.dat")
@@ -101,7 +104,6 @@ def short(folder):
     if swing > 0.01 * held:
         raise MeasureError(f"short.dat: the short's current still moves {swing * 1e3:.3g} mA at the end")
     return [
-        ("drop_30mv_ma", drop_current(load, vout, DROP) * 1e3),
         ("short_ma", held * 1e3),
         ("short_peak_ma", current.max() * 1e3),
         ("supply_short_ma", time_mean(time, supply, end - SHORT_WINDOW, end) * 1e3),

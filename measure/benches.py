@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .abnormal import open_bias, short
+from .abnormal import open_bias, overload, short
 from .check import operating_check
 from .data import MeasureError, column, read_facts, read_wrdata, scale
 from .loop import margins, tian_loop_gain
@@ -493,6 +493,7 @@ BENCHES = {
     "smallstep": smallstep,
     "offset": offset,
     "open_bias": open_bias,
+    "overload": overload,
     "short": short,
 }
 

@@ -104,22 +104,67 @@ def test_open_bias_garbled_file_fails(tmp_path, cases):
 
 
 SWEEP = np.round(np.arange(0, 200e-3 + 1e-12, 0.5e-3), 10)
+
+
+def write_overload(folder, vout=None, no_load=1.2):
+    if vout is None:
+        # flat to 60 mA, then 1 V/A down, as far as 0.1 V
+        vout = np.clip(no_load - np.clip(SWEEP - 60e-3, 0, None), 0.1, None)
+    write_wrdata(folder / "overload.dat", {
+        "i-sweep": SWEEP, "v(vin)": np.full(SWEEP.size, 1.8), "v(vout)": vout, "iload": SWEEP,
+        "v(xdut.gate)": np.full(SWEEP.size, 0.5),
+    })
+
+
+def overload(folder):
+    return dict(benches.run("overload", folder))
+
+
+def test_overload_known_answer(tmp_path):
+    write_overload(tmp_path)
+    assert overload(tmp_path)["drop_30mv_ma"] == pytest.approx(90.0, abs=1e-6)
+
+
+def test_overload_drop_is_from_the_no_load_level(tmp_path):
+    # a 20 mV droop up to 60 mA leaves 10 mV for the steep part
+    vout = np.clip(1.2 - 0.02 * np.clip(SWEEP / 60e-3, 0, 1) - np.clip(SWEEP - 60e-3, 0, None), 0.1, None)
+    write_overload(tmp_path, vout=vout)
+    assert overload(tmp_path)["drop_30mv_ma"] == pytest.approx(70.0, abs=1e-6)
+
+
+def test_overload_output_that_never_drops_fails(tmp_path):
+    write_overload(tmp_path, vout=np.full(SWEEP.size, 1.2))
+    with pytest.raises(MeasureError, match="never falls 30 mV"):
+        overload(tmp_path)
+
+
+def test_overload_false_point_at_no_load_fails(tmp_path):
+    write_overload(tmp_path, no_load=1.1)
+    with pytest.raises(MeasureError, match="false operating point"):
+        overload(tmp_path)
+
+
+def test_overload_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="overload.dat: missing"):
+        overload(tmp_path)
+
+
+def test_overload_garbled_file_fails(tmp_path, cases):
+    shutil.copy(cases / "overload_garbled" / "overload.dat", tmp_path)
+    with pytest.raises(MeasureError, match="overload.dat:3"):
+        overload(tmp_path)
+
+
 SHORT_TIME = np.round(np.arange(0, 60e-6 + 1e-13, 20e-9), 13)
 CONDUCTANCE = np.interp(SHORT_TIME, [0, 20e-6, 21e-6, 60e-6], [0, 0, 1, 1])
 
 
-def write_short(folder, vout=None, current=None, conductance=CONDUCTANCE, no_load=1.2):
-    if vout is None:
-        # flat to 60 mA, then 1 V/A down, as far as 0.1 V
-        vout = np.clip(no_load - np.clip(SWEEP - 60e-3, 0, None), 0.1, None)
-    write_wrdata(folder / "short_sweep.dat", {
-        "i-sweep": SWEEP, "v(vin)": np.full(SWEEP.size, 1.8), "v(vout)": vout, "iload": SWEEP,
-        "v(xdut.gate)": np.full(SWEEP.size, 0.5),
-    })
+def write_short(folder, current=None, conductance=CONDUCTANCE):
     if current is None:
         current = np.interp(SHORT_TIME, [0, 20e-6, 20.5e-6, 22e-6, 60e-6], [0, 0, 0.14, 0.125, 0.125])
+    vout = np.where(conductance > 0, np.minimum(current / np.maximum(conductance, 1e-9), 1.2), 1.2)
     write_wrdata(folder / "short.dat", {
-        "time": SHORT_TIME, "v(vin)": np.full(SHORT_TIME.size, 1.8), "v(vout)": np.where(conductance > 0, np.minimum(current / np.maximum(conductance, 1e-9), 1.2), 1.2),
+        "time": SHORT_TIME, "v(vin)": np.full(SHORT_TIME.size, 1.8), "v(vout)": vout,
         "isupply": current + 0.3e-3, "ishort": current, "conductance": conductance,
     })
 
@@ -131,29 +176,9 @@ def short(folder):
 def test_short_known_answer(tmp_path):
     write_short(tmp_path)
     result = short(tmp_path)
-    assert result["drop_30mv_ma"] == pytest.approx(90.0, abs=1e-6)
     assert result["short_ma"] == pytest.approx(125.0, abs=1e-6)
     assert result["short_peak_ma"] == pytest.approx(140.0, abs=1e-6)
     assert result["supply_short_ma"] == pytest.approx(125.3, abs=1e-6)
-
-
-def test_short_drop_is_from_the_no_load_level(tmp_path):
-    # a 20 mV droop up to 60 mA leaves 10 mV for the steep part
-    vout = np.clip(1.2 - 0.02 * np.clip(SWEEP / 60e-3, 0, 1) - np.clip(SWEEP - 60e-3, 0, None), 0.1, None)
-    write_short(tmp_path, vout=vout)
-    assert short(tmp_path)["drop_30mv_ma"] == pytest.approx(70.0, abs=1e-6)
-
-
-def test_short_output_that_never_drops_fails(tmp_path):
-    write_short(tmp_path, vout=np.full(SWEEP.size, 1.2))
-    with pytest.raises(MeasureError, match="never falls 30 mV"):
-        short(tmp_path)
-
-
-def test_short_false_point_at_no_load_fails(tmp_path):
-    write_short(tmp_path, no_load=1.1)
-    with pytest.raises(MeasureError, match="false operating point"):
-        short(tmp_path)
 
 
 def test_short_not_fully_on_fails(tmp_path):
@@ -169,15 +194,6 @@ def test_short_current_still_moving_fails(tmp_path):
         short(tmp_path)
 
 
-def test_short_missing_transient_fails(tmp_path):
-    write_short(tmp_path)
-    (tmp_path / "short.dat").unlink()
+def test_short_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="short.dat: missing"):
-        short(tmp_path)
-
-
-def test_short_garbled_sweep_fails(tmp_path, cases):
-    write_short(tmp_path)
-    shutil.copy(cases / "short_garbled" / "short_sweep.dat", tmp_path)
-    with pytest.raises(MeasureError, match="short_sweep.dat:3"):
         short(tmp_path)
