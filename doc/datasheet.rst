@@ -54,6 +54,9 @@ Pins
      - high: the PSRR booster is off; low or open (pulled down inside) in normal use
 
 An open or grounded test pin holds the test logic in reset, with the sink off and the switch open, and an open boost_off leaves the booster on.
+The ibias input must be driven.
+With ibias open the replica loop biases the amplifier on its own, so the output still comes up to 1.2 V, after 0.11 to 1.9 ms, on 1.9 to 3.3 uA of supply current and with about twice the undershoot of the load step.
+The tester procedure rejects such a part by a lower limit on the quiescent current.
 
 PSRR booster
 ------------
@@ -133,6 +136,35 @@ Load and line regulation are read from the DC load sweeps of the regulation benc
 .. include:: figures/regulation.rst
 
 .. image:: regulation.png
+
+Output current limit
+--------------------
+
+The output has no current limit.
+Above 4 mA the loop keeps regulating until the pass gate reaches vss, and a short from vout to vss then draws the pass device's whole current from vin for as long as it lasts, so the supply must limit that current.
+The pass device dissipates up to 0.32 W in a short at ff_hot.
+The table is from ``make short-output`` (a DC load sweep, and 1 Ohm from vout to vss applied over 1 us at no load), with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - load at which vout falls 30 mV (mA)
+     - current into a 1 Ohm short (mA)
+     - supply current during the short (mA)
+   * - tt
+     - 77.4
+     - 125.0
+     - 125.3
+   * - ss_cold
+     - 26.5
+     - 51.6
+     - 51.8
+   * - ff_hot
+     - 114.6
+     - 182.4
+     - 182.9
 
 Noise
 -----

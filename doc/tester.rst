@@ -126,11 +126,11 @@ Open ibias
 ----------
 
 A part whose ibias is open passes every other test of the sequence.
-The replica loop keeps the amplifier biased on its own, so the output still comes up to 1.2 V and regulates, only slowly and on the ladder's current and little more.
+The replica loop keeps the amplifier biased on its own, so the output still comes up to 1.2 V and regulates, but slowly, and the macro draws little more than the ladder's current.
 The lower limit on the quiescent current rejects such a part.
 It is set from the lowest no-load supply current of a good part, 18.23 uA (sf, 1.8 V, 27 C), less three guard bands:
 
-- 0.80 uA, three times the spread over 30 mismatch seeds at tt (sigma 0.27 uA, lowest seed 18.59 uA),
+- 0.80 uA, three sigma over 30 mismatch seeds at tt (sigma 0.27 uA, lowest seed 18.59 uA),
 - 1 uA, because the benches draw ibias from vin and a tester that feeds it from a separate source reads that much less,
 - 1 uA for changes of the circuit that move the quiescent current before release.
 
@@ -138,7 +138,7 @@ This leaves 15.4 uA, rounded down to 15 uA.
 The figures are from the quiescent bench with the core extracted: 19.25, 19.19 and 20.30 uA at tt, ss_cold and ff_hot (``signoff sim signoff/bidlo.toml quiescent``), 18.23 to 20.52 uA at the crossings of review/crossings.toml, and the 30 seeds at tt (``--samples 30``).
 
 ``make open-bias`` powers the macro up with the ibias source at 0 A, which is the pin left open, then applies 10 uA and the 10 uA to 4 mA step with 1 us edges.
-The core is the netlist extracted from its layout.
+The core is the netlist that signoff extracts from its layout, as in the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +147,7 @@ The core is the netlist extracted from its layout.
    * - Corner
      - output within 1% of its level (us)
      - supply current at no load (uA)
-     - highest supply current from 20 us on (uA)
+     - highest supply current from 20 us to the load (uA)
      - undershoot of the step (mV)
    * - tt
      - 615
