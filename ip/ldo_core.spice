@@ -47,11 +47,13 @@ xm5b2 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 xm5b3 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* compensation, 0.98 pF each at tt once drawn
+* compensation
 * the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
-* 21.55 um a side gives 0.94 pF; the extraction adds 40 fF between the plates
+* Cc2 at 21.55 um a side gives 0.94 pF, and Cps is its twin; the extraction adds 40 fF between the plates
+* Cc1 at 24.1 um a side gives 1.17 pF. At light load the gate moves by (Cc1 + Cc2) / C_gate
+* for each volt of undershoot, so Cc1 carries the extra, which Cps need not follow.
 * top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
-xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
+xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=24.1 l=24.1
 xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
 
 * pass device, 960 um in 8 um fingers
@@ -93,15 +95,22 @@ xcps bst plate sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
 xmb drive vbcn bst vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbt mirror vbcn bsta vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* fixed sources, two pref units a side, each behind a cascode on vbcp
+* fixed sources, four pref units a side, each behind a cascode on vbcp
+* The sinks take 0.5 uA back at bst, and the rest runs through the output cascodes. With
+* 0.5 uA a load edge at no load drew more through Cc2 than the pmos cascode carried, which
+* cut it off and left the gate to Cc1 alone; 1 uA adds nothing to the branches at 4 mA.
 * pref sits at vss until vin clears a pfet threshold, and the bare units then pushed cc2 and
 * the pass gate to vin before vbcn woke; the cascode holds them off until vbcp is up.
-* W/L 32 leaves the units 0.12 to 0.14 V and still puts sb 30 mV above cc2 at 4 mA.
+* W/L 32 was set at 0.5 uA a side (0.12 to 0.14 V across the units, sb 30 mV above cc2 at 4 mA).
 xmbs1 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbs2 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbs3 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbs4 sb pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbc cc2 vbcp sb vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmts1 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmts2 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmts3 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmts4 sa pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtc upper vbcp sa vin sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * fixed sinks, two bench units a side
