@@ -27,6 +27,7 @@ QUANTITIES = {
     "sink_mirror": ["id", "gm"],
     "source_out": ["id"],
     "booster": ["id", "gm", "gmbs", "gds"],
+    "booster_source": ["id"],
 }
 CAPACITANCES = ["cgg", "cgso", "cgdo", "css", "capbs", "cdd", "capbd"]
 CAP_ROLES = ["pair_ref", "ncascode_out", "ncascode_mirror", "pcascode_out", "pcascode_mirror",

@@ -84,6 +84,7 @@ module ldo_model(vin, vss, vout, vref, boost_off);
     parameter real ut_bcas = 0.03 from (0:inf);
     parameter real booster0 = 0.5e-6 from [0:inf);
     parameter real booster1 = 1 from [0:inf);
+    parameter real source0 = 1e-6 from [0:inf);
     parameter real tau_lp = 5e-6 from (0:inf);
     parameter real boost_w = 0.05 from (0:inf);
 
@@ -152,13 +153,13 @@ module ldo_model(vin, vss, vout, vref, boost_off);
         I(node2, vout) <+ cc2 * ddt(V(node2, vss) + V(vin, vout));
         I(gate, vss) <+ incas - ipcas;
 
-        // booster: its fixed sources into node2 and its twin's replica part on the mirror,
-        // which keep the fold balanced, and its cascode from the pass gate into node3; the
-        // sources' own cascode closes as drive nears vin, the sinks' as drive nears vss
+        // booster: its fixed sources into node2 and, on the twin, into the mirror against the
+        // twin's cascode, which keep the fold balanced, and its cascode from the pass gate into
+        // node3; the sources' own cascode closes as drive nears vin, the sinks' as drive nears vss
         ibooster = on * (booster0 + booster1 * V(irep_f, vss) / 100e3);
         ibcas = is_bcas * ekv(-V(node3, vss) / ut_bcas) * (1 - exp(-V(gate, vss) / swing));
-        I(node2, vss) <+ -on * booster0 * (1 - exp(-V(vin, gate) / swing));
-        I(mirror, vss) <+ ibooster - on * booster0;
+        I(node2, vss) <+ -on * source0 * (1 - exp(-V(vin, gate) / swing));
+        I(mirror, vss) <+ ibooster - on * source0;
         I(gate, vss) <+ ibcas;
         I(node3, vss) <+ ibooster * (1 - exp(-V(gate, vss) / swing)) - ibcas + cnode3 * ddt(V(node3, vss));
 

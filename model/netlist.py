@@ -149,7 +149,8 @@ def find_roles(core):
     roles["sink_out"] = [d for d in gate_on(nets["mirror"]) if nets["cc1"] in d.channel]
     roles["sink_mirror"] = [d for d in gate_on(nets["mirror"]) if nets["cc1"] not in d.channel]
     roles["source_out"] = [d for d in gate_on("vbp") if nets["cc2"] in d.channel]
-    for name in ("ncascode_mirror", "pcascode_mirror", "sink_out", "sink_mirror", "source_out"):
+    roles["booster_source"] = [d for d in pside if nets["cc2"] in d.channel]
+    for name in ("ncascode_mirror", "pcascode_mirror", "sink_out", "sink_mirror", "source_out", "booster_source"):
         only(roles[name], name)
     core.roles, core.nets = roles, nets
 

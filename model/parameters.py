@@ -69,6 +69,9 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
 
     # booster: its branch current against the replica's, and its cascode driven at the source
     booster0, booster1 = fit_line("booster current", table["irep"][used], table["booster_id"][used], 0.15)
+    source0 = float(np.median(np.abs(table["booster_source_id"][used])))
+    if not 0 < source0 < 1e-5:
+        raise FitError(f"booster's fixed sources: {source0:g} A")
     bcas = fit_source_driven("booster cascode", table["booster_id"][used],
                              (table["booster_gm"] + table["booster_gmbs"] + table["booster_gds"])[used])
 
@@ -102,7 +105,8 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
         "cc1": cc1, "cc2": cc2, "cnode1": table["c_cc1"], "cnode2": table["c_cc2"],
         "tau_soft": 1 / (2 * math.pi * soft_corner), "ibleed": ibleed,
         "cps": cps, "cnode3": table["c_bst"], "is_bcas": bcas["is"], "ut_bcas": bcas["ut"],
-        "booster0": booster0, "booster1": booster1, "tau_lp": 1 / (2 * math.pi * low_pass_corner),
+        "booster0": booster0, "booster1": booster1, "source0": source0,
+        "tau_lp": 1 / (2 * math.pi * low_pass_corner),
     }
     for name, value in parameters.items():
         if not math.isfinite(value):
@@ -123,6 +127,7 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
         "ncascode_gm_4ma_ms": float((table["ncascode_out_gm"] + table["ncascode_out_gmbs"])[reference]) * 1e3,
         "pcascode_gm_4ma_ms": float((table["pcascode_out_gm"] + table["pcascode_out_gmbs"])[reference]) * 1e3,
         "cps_pf": cps * 1e12, "booster_floor_ua": booster0 * 1e6, "booster_per_replica": booster1,
+        "booster_source_ua": source0 * 1e6,
         "plate_corner_khz": low_pass_corner / 1e3,
         "fit_error_pass_pct": passing["error"] * 100, "fit_error_replica_pct": replica["error"] * 100,
     }
