@@ -804,7 +804,7 @@ def draw_booster_sinks(lay, right, rows, nmos_bar_x1):
 
 
 def draw_booster_sources(lay, right, rows, pmos_bar_x1):
-    """xmbs and xmts (AB / BA about a shared strap on pref) above their cascodes xmbc and xmtc,
+    """xmbs and xmts (AB / BA about a shared strap on pref, twice) above their cascodes xmbc and xmtc,
     in an n-well that meets the source stack's at `right`; the cascodes sit level with the
     stack's cascode row, whose cc2 and upper bars are carried across to them."""
     s_width = 2 * SD_END + 2 * S_L + SD
@@ -815,10 +815,16 @@ def draw_booster_sources(lay, right, rows, pmos_bar_x1):
 
     # devices
     cascodes, strap = paired_row(lay, "p", ix + MARGIN, yb, SC_W, SC_L, [4, 4], "bottom")
-    low = Fingers(lay, "p", ix + MARGIN, yb + SC_W + 600, S_W, S_L, 2, sides="top")
-    high = Fingers(lay, "p", ix + MARGIN, low.y2 + ROW_GAP, S_W, S_L, 2, sides="bottom")
-    iy2 = high.y2 + POLY_END + MARGIN
-    lay.rect(PSDM, ix + MARGIN - 125, yb - 125, max(high.x2, cascodes[-1][1].x2) + 125, high.y2 + 125)
+    stack = []
+    y = yb + SC_W + 600
+    for _ in range(2):
+        low = Fingers(lay, "p", ix + MARGIN, y, S_W, S_L, 2, sides="top")
+        high = Fingers(lay, "p", ix + MARGIN, low.y2 + ROW_GAP, S_W, S_L, 2, sides="bottom")
+        stack += [low, high]
+        y = high.y2 + 2 * POLY_END + 340
+    top = stack[-1]
+    iy2 = top.y2 + POLY_END + MARGIN
+    lay.rect(PSDM, ix + MARGIN - 125, yb - 125, max(top.x2, cascodes[-1][1].x2) + 125, top.y2 + 125)
     tap_ring(lay, "n", ix, iy, ix2, iy2)
     lay.rect(NWELL, ix - RING - 180, iy - RING - 180, right, iy2 + RING + 180)
     lay.rect(NSDM, right - 305, iy - RING - 125, right + 305, iy2 + RING + 125)    # nsd.1 between the rings
@@ -827,8 +833,8 @@ def draw_booster_sources(lay, right, rows, pmos_bar_x1):
     x_sb = ix + MARGIN + 1500
     x_sa = x_sb + 800
     lands = {"sb": [], "sa": []}
-    for row, nets, order in ((low, ("sb", "vin", "sa"), ("vin", "sb", "sa")),
-                             (high, ("sa", "vin", "sb"), ("sa", "sb", "vin"))):
+    pattern = [(("sb", "vin", "sa"), ("vin", "sb", "sa")), (("sa", "vin", "sb"), ("sa", "sb", "vin"))]
+    for row, (nets, order) in zip(stack, pattern * 2):
         for offset, net in zip((100, 780, 1460), order):
             y1, y2 = row.y1 + offset, row.y1 + offset + BAR
             xs = [row.xs[k] for k in range(3) if nets[k] == net]
@@ -850,11 +856,18 @@ def draw_booster_sources(lay, right, rows, pmos_bar_x1):
     riser(lay, x_sb, lands["sb"] + [middle(bars["sb"])])
     riser(lay, x_sa, lands["sa"] + [middle(bars["sa"])])
 
+    # the two pref straps joined in met3 at their left ends, where pref's port lands in met2
+    straps = [stack[0].straps[0][2], stack[2].straps[0][2]]
+    px = straps[0][0] + 185
+    for box in straps:
+        gate_tap(lay, px, middle(box[1::2]))
+    lay.rect(M3, px - 200, middle(straps[0][1::2]), px + 200, middle(straps[1][1::2]))
+
     # ring to the source stack's ring
     for y in (iy - RING + 40, iy2 - 600):
         lay.rect(M1, ix2 + 40, y, right + 400, y + 560)
     return {"bbox": (ix - RING - 180, iy - RING - 180, right, iy2 + RING + 180), "vbcp": strap,
-            "pref": low.straps[0][2]}
+            "pref": straps[0]}
 
 
 def draw_switches(lay, x0, yp):
@@ -939,12 +952,13 @@ def draw_lowpass_cap(lay, right, top):
 
 # core
 
-CC = 21550          # Cc1 and Cc2, capm side
-CAP_GAP = 3000      # pair to each capacitor's capm
+CC = 21550          # Cc2 and Cc1's height, capm side
+CC1 = 26950         # Cc1's width, 1.17 pF in Cc2's height
+CAP_GAP = 1700      # pair to each capacitor's capm
 GAP_N = 1800        # sink stack to pair: fold and cc1 in met3, vbcn and fb out in met2
 GAP_P = 4000        # pair to source stack: bias lines out, cc2 to Cc2, tail to the pair's well
 GAP_Q = 2200        # source stack to pass device: drive and gate ports, vref_int and irep
-AXIS = 6500         # amplifier's axis, right of the pass device's centre so that Cps fits below Cc2
+AXIS = 5000         # amplifier's axis, right of the pass device's centre so that Cps fits below Cc2
 CPS = 22230         # Cps, capm side
 
 
@@ -1033,7 +1047,7 @@ def draw_core(lay):
     # Cc1 and Cc2 beside the pair, bottom plates on vout up to the pass device's vout bar
     cy1 = (pair_bbox[1] + pair_bbox[3]) // 2 - CC // 2
     caps = {"cc2": mim(lay, pair_bbox[0] - CAP_GAP - CC, cy1, CC, CC),
-            "cc1": mim(lay, pair_bbox[2] + CAP_GAP, cy1, CC, CC)}
+            "cc1": mim(lay, pair_bbox[2] + CAP_GAP, cy1, CC1, CC)}
     vout_y2 = box_of(ps["vout"])[3]
     c2, c1 = caps["cc2"], caps["cc1"]
     lay.rect(M3, c2[0] - 140, c2[3], c2[0] + 1860, vout_y2)
@@ -1172,7 +1186,6 @@ def draw_core(lay):
     lay.rect(M2, x - 200, bottom_p - 1000, x + 200, strap[3])
     strap = sources["pref"]
     y = middle(strap[1::2])
-    lay.rect(VIA1, strap[0] + 125, y - 75, strap[0] + 275, y + 75)
     lay.rect(M2, left, y - 200, strap[0] + 330, y + 200)
     ports["pref"] = (M2, (left, y - 200, left + 1000, y + 200))
 
