@@ -1,6 +1,6 @@
 .subckt ldo_analog vin vss vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb_tap fb_in drive gate
-xsoft vin vss vref vref_int pref ldo_soft_start
-xbias vin vss ibias irep vtail vbp vbcp vbcn pref vbnf isink vout ldo_bias
+xsoft vin vss vref vref_int pref armed ldo_soft_start
+xbias vin vss ibias irep vtail vbp vbcp vbcn pref vbnf isink vout armed ldo_bias
 xcore vin vss vout fb_in vref_int irep vtail vbp vbcp vbcn ibias pref vbnf boost_off drive gate ldo_core
 xladder vout fb_tap vss ldo_ladder
 xcap vout vss ldo_output_cap

@@ -1,4 +1,4 @@
-.subckt ldo_soft_start vin vss vref vref_int pref
+.subckt ldo_soft_start vin vss vref vref_int pref armed
 
 * filter, 229 kohm and 9.8 pF: 2.25 us at tt, 2.9 us at ss_cold, 1.7 us at ff_hot
 * The pair's 0.21 pF of gate couples the tail's swing into vref_int, and 9.8 pF keeps
@@ -18,7 +18,7 @@ xmt3 t3 pref t2 vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.
 xmt4 timer pref t3 vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xct vss timer vss vss sky130_fd_pr__nfet_01v8 w=32 l=15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* buffer
+* buffer; armed also holds the bias's start-up floor on
 * L 2 in the first stage limits the crossbar current while timer ramps through it;
 * the wide pfet puts its threshold near 0.37 vin
 xi1n armed timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -159,7 +159,7 @@ def core_deck(include, core, vdd, vref):
         f"vvin vin 0 dc {vdd}", f"vref vref_int 0 dc {vref}", f"vfb fb 0 dc {vref} ac 0",
         f"vout vout 0 dc {VOUT} ac 0", f"vbleed bleed 0 dc {VOUT}", f"vgate gate 0 dc {vdd - VSG[0]} ac 0",
         f"vdrive drive 0 dc {vdd - VSG[0]} ac 0", "iibias vin ibias dc 1u", "virep irep_core irep dc 0",
-        "xbias vin 0 ibias irep vtail vbp vbcp vbcn pref vbnf isink bleed ldo_bias",
+        "xbias vin 0 ibias irep vtail vbp vbcp vbcn pref vbnf isink bleed 0 ldo_bias",
         "xcore vin 0 vout fb vref_int irep_core vtail vbp vbcp vbcn ibias pref vbnf 0 drive gate ldo_core",
         "xsink vin 0 vout isink 0 0 0 ldo_test_sink",
         ".control", "set num_threads=1",
@@ -274,7 +274,7 @@ def magnitude_values(path):
 def soft_start_deck(include, vref, load):
     """The soft start's filter alone: vin and pref at ground hold its hand-over switch open."""
     lines = ["bidlo model: soft start", *include,
-             f"vref top 0 dc {vref} ac 1", "xsoft 0 0 top out 0 ldo_soft_start", f"cload out 0 {load:.4g}",
+             f"vref top 0 dc {vref} ac 1", "xsoft 0 0 top out 0 armed ldo_soft_start", f"cload out 0 {load:.4g}",
              ".control", "set num_threads=1", "ac dec 20 1k 100meg", "let v_mag = abs(v(out))",
              "set wr_singlescale", "set wr_vecnames", "wrdata soft_start.dat v_mag", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -30,14 +30,14 @@ DESIGN = dict(
     ncascode_w=40.0, ncascode_l=0.35,
     pcascode_w=100.0, pcascode_l=0.35,
     source_w=80.0, source_l=2.0,
-    cc_side=21.55, cff_side=12.0,
+    cc_side=21.55, cc1_width=26.95, cff_side=12.0,
     unit_w=3.2, unit_l=60.5, units_a_half=8,
     clamp_w=0.35, clamp_l=102.0,
     # bias law of ldo_bias: the tail and each cascode branch carry a fixed part
     # from the bench current plus a multiple of the replica current, and the
     # bleed holds a standing current through the pass device
     tail_fixed=0.38e-6, tail_gain=6.0, cascode_fixed=1.0e-6, cascode_gain=7.0,
-    standing=8e-6,
+    standing=7.5e-6,
     pass_ad=11.6, pass_pd=82.9,
 
     # bias network
@@ -52,7 +52,7 @@ DESIGN = dict(
     boost_sink_w=2.0, boost_sink_l=6.0, boost_load_w=12.0, boost_load_l=1.0,
     switch_w=2.0, switch_l=0.15,
     lowpass_w=0.35, lowpass_l=68.0, lowpass_cap_w=64.0, lowpass_cap_l=10.0,
-    boost_fixed=0.5e-6,
+    boost_fixed=0.5e-6, boost_source_fixed=1.0e-6, boost_source_units=4,
 
     # soft start, which holds vref_int
     soft_start_w=0.35, soft_start_l=15.6, soft_start_side=70.0,
@@ -92,7 +92,8 @@ def netlist_checks(d):
         ("ldo_core", "xm3b", "w", d["ncascode_w"]), ("ldo_core", "xm3b", "l", d["ncascode_l"]),
         ("ldo_core", "xm4b", "w", d["pcascode_w"]), ("ldo_core", "xm4b", "l", d["pcascode_l"]),
         ("ldo_core", "xm5b1", "w", d["source_w"] / 4), ("ldo_core", "xm5b1", "l", d["source_l"]),
-        ("ldo_core", "xcc1", "w", d["cc_side"]), ("ldo_core", "xcc2", "w", d["cc_side"]),
+        ("ldo_core", "xcc1", "w", d["cc1_width"]), ("ldo_core", "xcc1", "l", d["cc_side"]),
+        ("ldo_core", "xcc2", "w", d["cc_side"]),
         ("ldo_ladder", "xcff", "w", d["cff_side"]),
         ("ldo_ladder", "xrt1", "w", d["unit_w"]), ("ldo_ladder", "xrt1", "l", d["unit_l"]),
         ("ldo_ladder", "xrb8", "w", d["unit_w"]), ("ldo_ladder", "xrb8", "l", d["unit_l"]),
@@ -111,7 +112,7 @@ def netlist_checks(d):
     ]
     for instance in ("xmb", "xmbt"):
         checks += [("ldo_core", instance, "w", d["boost_cascode_w"]), ("ldo_core", instance, "l", d["boost_cascode_l"])]
-    for instance in ("xmbs1", "xmbs2", "xmts1", "xmts2"):
+    for instance in ("xmbs1", "xmbs4", "xmts1", "xmts4"):
         checks += [("ldo_core", instance, "w", d["boost_source_w"]), ("ldo_core", instance, "l", d["boost_source_l"])]
     for instance in ("xmbc", "xmtc"):
         checks += [("ldo_core", instance, "w", d["boost_source_cascode_w"]),
@@ -159,6 +160,11 @@ def check_netlist(d=DESIGN, folder=ROOT / "ip"):
 def mim(side, corner):
     c = CORNERS[corner]
     return c["mim"] * (side + c["mim_dw"]) ** 2
+
+
+def mim_rectangle(width, length, corner):
+    c = CORNERS[corner]
+    return c["mim"] * (width + c["mim_dw"]) * (length + c["mim_dw"])
 
 
 def parallel(first, second):
@@ -292,10 +298,10 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     boost = b["boost"]
     units = d["mirror_units"]
 
-    # the booster's load part comes out of the nmos cascodes, and its pref units
+    # the booster's sinks come out of the nmos cascodes, and its pref units
     # add to the pmos cascodes
-    ncascode = b["cascode"] - (boost - d["boost_fixed"])
-    pcascode = b["cascode"] + d["boost_fixed"]
+    pcascode = b["cascode"] + d["boost_source_fixed"]
+    ncascode = pcascode - boost
     sink = ncascode + half
 
     # The pass device's gm and gds come from its own 8 um fingers at vin - vout in the
@@ -313,8 +319,9 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     mb = operating("nfet_01v8_lvt", corner, d["boost_cascode_l"], boost, d["boost_cascode_w"])
     mk = operating("nfet_01v8", corner, d["boost_sink_l"], d["boost_fixed"] / 2, d["boost_sink_w"])
     mf = operating("nfet_01v8", corner, d["boost_load_l"], boost - d["boost_fixed"], d["boost_load_w"])
-    ms = operating("pfet_01v8", corner, d["boost_source_l"], d["boost_fixed"] / 2, d["boost_source_w"])
-    mc = operating("pfet_01v8_lvt", corner, d["boost_source_cascode_l"], d["boost_fixed"],
+    ms = operating("pfet_01v8", corner, d["boost_source_l"], d["boost_source_fixed"] / d["boost_source_units"],
+                   d["boost_source_w"])
+    mc = operating("pfet_01v8_lvt", corner, d["boost_source_cascode_l"], d["boost_source_fixed"],
                    d["boost_source_cascode_w"])
 
     # bias network: replica, its diode, and the cascode diodes
@@ -325,6 +332,7 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     mq = operating("pfet_01v8_lvt", corner, d["pcascode_bias_l"], b["cascode"] / units, d["pcascode_bias_w"])
 
     cc = mim(d["cc_side"], corner) + plate * d["cc_side"] ** 2
+    cc1 = mim_rectangle(d["cc1_width"], d["cc_side"], corner) + plate * d["cc1_width"] * d["cc_side"]
     junction = JUNCTION * 0.29
     diode_unit = mr["cgg"] / units
     drain_unit = mr["cgd"] / units
@@ -336,7 +344,7 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
         gmp=d["pass_units"] * b["point"].pass_gm, gdsp=d["pass_units"] * b["point"].pass_gds, vsg=b["point"].vsg,
         c1=mp["cgg"] - mp["cgd"] + gate_wire, c_gate_vin=mp["cgg"] - mp["cgd"], c_gate=gate_wire,
         cgd=mp["cgd"], c_drain=d["pass_units"] * (JUNCTION * d["pass_ad"] + SIDEWALL * d["pass_pd"]),
-        cc1=cc, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
+        cc1=cc1, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
         c_fold=m1["cgd"] + m2["cgd"] + junction * d["sink_w"],
         c_pair_drain=junction * d["pair_w"],
         c_mirror=2 * m2["cgg"], c_ncascode_gate_drain=m3["cgd"],
@@ -358,7 +366,8 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
         # xmbc runs in triode a few tens of mV above cc2, so the source branch is
         # taken as its capacitance on cc2 alone
         c_boost_source=mc["cgg"],
-        c_boost_source_vin=2 * ms["cgd"] + junction * (2 * d["boost_source_cascode_w"] + 2 * d["boost_source_w"]),
+        c_boost_source_vin=d["boost_source_units"] * ms["cgd"]
+        + junction * (2 * d["boost_source_cascode_w"] + d["boost_source_units"] * d["boost_source_w"]),
         g_switch=1 / SWITCH_RES,
         g_lowpass=1 / (2 * xhigh_po(corner, d["lowpass_w"], d["lowpass_l"])),
         c_lowpass=GATE_OXIDE * d["lowpass_cap_w"] * d["lowpass_cap_l"],
