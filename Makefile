@@ -2,7 +2,7 @@ BUILD := build
 export PATH := $(CURDIR)/$(BUILD)/venv/bin:$(PATH)
 PYTHON ?= python3
 
-.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch model-records
+.PHONY: all tables loop rtl logic flow layout layout-png test signoff check clean review smallstep sinkstep mismatch crossings schematic noise datasheet stability-mismatch model-records latch bias-loop
 
 all: tables rtl layout
 
@@ -145,6 +145,30 @@ datasheet:
 stability-mismatch: all
 	signoff sim signoff/bidlo.toml stability --samples 30 --corner ff_hot --at iload=0,1e-5 --at observe=0,1 -j 4 \
 		--out $(BUILD)/review/stability_mismatch
+
+# dropout at 4 mA and back at no load, then a 2 ns release of 4 mA, at every corner under mismatch, once, outside the sign-off
+# A sim that stops is passed over here, and the summary then fails on every sample without a figure.
+LATCH := $(BUILD)/review/latch
+
+latch: all
+	-signoff sim review/bidlo_review.toml dropout --samples 30 -j 2 --corner tt,ss_cold,ff_hot --out $(LATCH)
+	$(PYTHON) -m measure.spread dropout \
+		iq_before_ua,iq_dropout_shift_pct,iq_release_shift_pct,vout_dropout_shift_mv,vout_release_shift_mv,release_low_v,release_dip_mv \
+		$(LATCH)
+
+# the replica bias loop broken at irep with the outer loop open, and the fb break's starts near -180 degrees,
+# at no load and 10 uA under mismatch, once, outside the sign-off
+BIAS_LOOP := $(BUILD)/review/bias_loop
+
+bias-loop: all
+	-signoff sim review/bidlo_review.toml bias_loop --samples 30 -j 2 --corner tt,ss_cold,ff_hot --at iload=0,1e-5 \
+		--out $(BIAS_LOOP)/irep
+	-signoff sim signoff/bidlo.toml stability --samples 30 -j 2 --corner tt,ss_cold,ff_hot --at iload=0,1e-5 \
+		--at observe=0 --at boost_off=0 --out $(BIAS_LOOP)/fb
+	status=0; \
+	$(PYTHON) -m measure.spread bias_loop bias_gain $(BIAS_LOOP)/irep || status=1; \
+	$(PYTHON) -m measure.start fb $(BIAS_LOOP)/fb || status=1; \
+	exit $$status
 
 # the Verilog-A model's records, once, outside the sign-off: undershoot against edge time and step
 # size, and the output under supply ripple, from the parameters that the model bench fits at each corner

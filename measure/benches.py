@@ -76,6 +76,39 @@ def stability(folder):
     return figures + [("pm_deg", results[worst][0]), ("crossover_hz", results[worst][1])]
 
 
+# the bias loop's low-frequency plateau must sit this close to the real axis
+PLATEAU_PHASE = 10.0
+
+
+def bias_loop(folder):
+    """Replica bias loop broken at irep: its signed gain at the sweep's lowest frequency.
+
+    A positive gain is degenerative. A negative one is regenerative, and latches
+    when it is below -1 while the outer loop does not act.
+    """
+    checked_trace(folder, "op.dat", settled=True)
+    trace = read_wrdata(folder / "bias_loop.dat")
+    frequency = scale(trace, "frequency", "bias_loop.dat", strict=True)
+
+    def phasor(reading):
+        return column(trace, reading + "_re", "bias_loop.dat") + 1j * column(trace, reading + "_im", "bias_loop.dat")
+
+    gain = tian_loop_gain(*(phasor(reading) for reading in PROBE_READINGS))[0]
+    if gain == 0:
+        raise MeasureError("bias_loop.dat: loop gain is zero at the lowest frequency")
+    phase = math.degrees(math.atan2(gain.imag, gain.real))
+    off_axis = min(abs(phase), 180 - abs(phase))
+    if off_axis > PLATEAU_PHASE:
+        raise MeasureError(
+            f"bias_loop.dat: phase {phase:.1f} degrees at {frequency[0]:.3g} Hz, so the sweep does not start on the plateau"
+        )
+    return [
+        ("bias_gain", math.copysign(abs(gain), gain.real)),
+        ("bias_gain_db", 20 * math.log10(abs(gain))),
+        ("bias_phase_deg", phase),
+    ]
+
+
 def loadstep(folder):
     trace = checked_trace(folder, "loadstep.dat")
     time = scale(trace, "time", "loadstep.dat")
@@ -92,6 +125,91 @@ def loadstep(folder):
         ("undershoot_mv", undershoot * 1e3),
         ("overshoot_mv", overshoot * 1e3),
         ("settle_us", settle * 1e6),
+    ]
+
+
+DROPOUT_WINDOW = 20e-6
+DROPOUT_LEVEL = 1.15
+RELEASE_EDGE = 10e-9
+RELEASE_PEAK = 2e-6
+
+
+def load_edges(time, load):
+    """Times at which the load passes half its highest value, rising and falling, in order."""
+    half = load.max() / 2
+    if half <= 0:
+        raise MeasureError("dropout.dat: the load never rises")
+    return crossings(time, load, half, +1), crossings(time, load, half, -1)
+
+
+def edge_start(time, load, edge):
+    """Last time before a rising edge at which the load is still within 1% of no load."""
+    quiet = np.flatnonzero((time < edge) & (np.abs(load) <= 0.01 * load.max()))
+    if not quiet.size:
+        raise MeasureError("dropout.dat: the load is never at rest before a step")
+    return float(time[quiet[-1]])
+
+
+def settled_window(time, vin, end, what):
+    """The window of DROPOUT_WINDOW before end, checked to hold vin still."""
+    start = end - DROPOUT_WINDOW
+    if start < time[0]:
+        raise MeasureError(f"dropout.dat: no settled window before {what}")
+    if np.ptp(clip(time, vin, start, end)[1]) > 1e-3:
+        raise MeasureError(f"dropout.dat: vin moves in the window before {what}")
+    return start, end
+
+
+def dropout(folder):
+    """Supply current and output before and after a dropout and after a fast release, and the release's dip.
+
+    The load must rise twice and fall twice: 4 mA through a dropout (vin below 1.15 V),
+    then 4 mA again and a release within 10 ns.
+    """
+    trace = checked_trace(folder, "dropout.dat")
+    time = scale(trace, "time", "dropout.dat")
+    vin = trace["v(vin)"]
+    vout = column(trace, "v(vout)", "dropout.dat")
+    supply = column(trace, "isupply", "dropout.dat")
+    load = column(trace, "iload", "dropout.dat")
+
+    rises, falls = load_edges(time, load)
+    if len(rises) != 2 or len(falls) != 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
+        raise MeasureError(
+            f"dropout.dat: the load rises {len(rises)} and falls {len(falls)} times, not twice each in turn"
+        )
+    if lowest(time, vin, rises[0], falls[0]) > DROPOUT_LEVEL:
+        raise MeasureError(f"dropout.dat: vin stays above {DROPOUT_LEVEL} V while loaded, so there is no dropout")
+
+    release = falls[1]
+    top = load.max()
+    started = first_crossing(time, load, 0.9 * top, -1, rises[1], "the load")
+    ended = first_crossing(time, load, 0.1 * top, -1, started, "the load")
+    if ended - started > RELEASE_EDGE:
+        raise MeasureError(f"dropout.dat: the release takes {(ended - started) * 1e9:.3g} ns from 90 to 10%")
+
+    windows = {
+        "before": settled_window(time, vin, edge_start(time, load, rises[0]), "the first load step"),
+        "dropout": settled_window(time, vin, edge_start(time, load, rises[1]), "the second load step"),
+        "release": settled_window(time, vin, time[-1], "the end"),
+    }
+    if windows["release"][0] < release + RELEASE_PEAK:
+        raise MeasureError("dropout.dat: the trace ends too soon after the release")
+    current = {name: time_mean(time, supply, *window) for name, window in windows.items()}
+    level = {name: time_mean(time, vout, *window) for name, window in windows.items()}
+
+    times, values = clip(time, vout, release, release + RELEASE_PEAK)
+    peak_time = times[np.argmax(values)]
+    low = lowest(time, vout, peak_time, time[-1])
+
+    figures = [(f"iq_{name}_ua", value * 1e6) for name, value in current.items()]
+    for name in ("dropout", "release"):
+        figures.append((f"iq_{name}_shift_pct", abs(current[name] / current["before"] - 1) * 100))
+        figures.append((f"vout_{name}_shift_mv", abs(level[name] - level["before"]) * 1e3))
+    return figures + [
+        ("release_peak_v", values.max()),
+        ("release_low_v", low),
+        ("release_dip_mv", (level["release"] - low) * 1e3),
     ]
 
 
@@ -480,6 +598,8 @@ BENCHES = {
     "regulation": regulation,
     "quiescent": quiescent,
     "stability": stability,
+    "bias_loop": bias_loop,
+    "dropout": dropout,
     "loadstep": loadstep,
     "psrr": psrr,
     "line": line,
