@@ -166,7 +166,7 @@ bias-loop: all
 	-signoff sim signoff/bidlo.toml stability --samples 30 -j 2 --corner tt,ss_cold,ff_hot --at iload=0,1e-5 \
 		--at observe=0 --at boost_off=0 --out $(BIAS_LOOP)/fb
 	status=0; \
-	$(PYTHON) -m measure.spread bias_loop bias_gain $(BIAS_LOOP)/irep || status=1; \
+	$(PYTHON) -m measure.spread bias_loop bias_gain,bias_regenerative $(BIAS_LOOP)/irep || status=1; \
 	$(PYTHON) -m measure.start fb $(BIAS_LOOP)/fb || status=1; \
 	exit $$status
 

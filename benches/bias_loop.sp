@@ -46,9 +46,9 @@ irep_inject 0 irep_probe dc 0 ac 0
 set num_threads=1
 
 * A power-up through optran would end with the 1 F still at its nodeset level, so the
-* operating point is a Newton start. Without the gate, the bias and the ladder's taps in the
-* nodesets the xhigh_po ladder settled with fb near 1.5 kV in 2 of 30 seeds at tt, and even
-* with them it still does in about one seed in 30, which then fails the operating check.
+* operating point is a Newton start. Even with the gate, the bias and the ladder's taps in
+* the nodesets the xhigh_po ladder settles with fb or vout far outside the rails in about
+* one seed in 30, which then fails the operating check and gives no figure.
 set wr_singlescale
 set wr_vecnames
 op
@@ -62,6 +62,7 @@ let return_v_re = real(v(irep_probe))
 let return_v_im = imag(v(irep_probe))
 let forward_v_re = real(v(irep_bias))
 let forward_v_im = imag(v(irep_bias))
+set voltage_run = $curplot
 
 * current injection
 alter vrep_inject acmag = 0
@@ -72,10 +73,10 @@ let return_i_im = imag(i(vrep_return))
 let forward_i_re = -real(i(vrep_inject))
 let forward_i_im = -imag(i(vrep_inject))
 
-let return_v_re = ac1.return_v_re
-let return_v_im = ac1.return_v_im
-let forward_v_re = ac1.forward_v_re
-let forward_v_im = ac1.forward_v_im
+let return_v_re = {$voltage_run}.return_v_re
+let return_v_im = {$voltage_run}.return_v_im
+let forward_v_re = {$voltage_run}.forward_v_re
+let forward_v_im = {$voltage_run}.forward_v_im
 wrdata bias_loop.dat return_v_re return_v_im forward_v_re forward_v_im return_i_re return_i_im forward_i_re forward_i_im
 .endc
 .end

@@ -2,7 +2,9 @@ bidlo dropout: power-up, 40 us in dropout at 1.1 V and 4 mA, back to {vdd} at no
 .include ip/ldo.spice
 
 * power-up in 10 us, down to 1.1 V at 4 mA, back up to vdd at no load
-vvin vin 0 pwl 0 0 10u {vdd} 70u {vdd} 80u 1.1 125u 1.1 135u {vdd}
+* At ss_cold the replica's tens of nA take about 50 us to charge the bias after the power-up,
+* so the first step waits 150 us.
+vvin vin 0 pwl 0 0 10u {vdd} 160u {vdd} 170u 1.1 215u 1.1 225u {vdd}
 vref_drive vref_source 0 pwl 0 0 10n {vref}
 rref vref_source vref 10k
 iibias vin ibias pwl 0 0 10u 1u
@@ -16,14 +18,14 @@ rload tst_load tester_low 1k
 ctester tst_out 0 10p
 
 * 4 mA through the dropout, then 4 mA again and its release in 2 ns
-iload vout 0 pwl 0 0 60u 0 61u 4m 120u 4m 121u 0 200u 0 201u 4m 220u 4m 220.002u 0
+iload vout 0 pwl 0 0 150u 0 151u 4m 210u 4m 211u 0 290u 0 291u 4m 310u 4m 310.002u 0
 
 xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off ldo
 
 .control
 set num_threads=1
 save v(vin) vvin#branch v(vout) @iload[current] v(xdut.xanalog.vbnf) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
-tran 10n 300u 0 50n
+tran 10n 390u 0 50n
 let isupply = -i(vvin)
 let iload = @iload[current]
 set wr_singlescale

@@ -106,6 +106,7 @@ def bias_loop(folder):
         ("bias_gain", math.copysign(abs(gain), gain.real)),
         ("bias_gain_db", 20 * math.log10(abs(gain))),
         ("bias_phase_deg", phase),
+        ("bias_regenerative", 1.0 if gain.real < -1 else 0.0),
     ]
 
 

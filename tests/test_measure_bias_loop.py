@@ -28,9 +28,10 @@ def one_pole(gain, pole):
     return gain / (1 + 1j * FREQUENCY / pole)
 
 
-@pytest.mark.parametrize("gain", [6.0, -6.0, 0.5, -0.5])
-def test_signed_gain(tmp_path, cases, gain):
+@pytest.mark.parametrize("gain, regenerative", [(6.0, 0), (-6.0, 1), (0.5, 0), (-0.5, 0)])
+def test_signed_gain(tmp_path, cases, gain, regenerative):
     result = write_loop(tmp_path, cases, one_pole(gain, 150.0))
+    assert result["bias_regenerative"] == regenerative
     assert result["bias_gain"] == pytest.approx(gain / 2, rel=1e-3)
     assert result["bias_gain_db"] == pytest.approx(20 * np.log10(abs(gain) / 2), abs=0.01)
     assert abs(result["bias_phase_deg"]) == pytest.approx(0 if gain > 0 else 180, abs=0.1)
