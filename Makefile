@@ -104,7 +104,7 @@ mismatch: all
 # Regulation and startup run at the crossing's own supply, because their rows would sweep all three.
 CROSSINGS ?= $(BUILD)/review/crossings
 CROSSING_SUPPLIES := ss_cold_1v95=1.95 ff_hot_1v5=1.5 ss_cold_rc_low=1.5 ff_hot_rc_high=1.95 sf=1.8 fs=1.8
-CROSSING_BENCHES := regulation,startup,stability,testsink,observe,quiescent
+CROSSING_BENCHES := regulation,startup,stability,testsink,observe,quiescent,loadstep
 
 crossings: all
 	-for pair in $(CROSSING_SUPPLIES); do \
@@ -113,7 +113,7 @@ crossings: all
 			signoff sim review/crossings.toml $$bench --corner $$corner --at vdd=$$vdd -j 2 \
 				--out $(CROSSINGS)/$$corner/$$bench; \
 		done; \
-		for bench in stability testsink observe quiescent; do \
+		for bench in stability testsink observe quiescent loadstep; do \
 			signoff sim review/crossings.toml $$bench --corner $$corner -j 2 --out $(CROSSINGS)/$$corner/$$bench; \
 		done; \
 	done

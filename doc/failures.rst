@@ -291,3 +291,13 @@ An ideal booster bias of 1 uA gave 19.9 dB at tt, and each doubling of the boost
 The attempts are kept in the design review table (R30).
 A capacitor 0.7 pF larger at high load, the published regulator's two-level adaptation, lowered the rejection at 4 mA from 61 to 31.5 dB at tt, because this booster's current, and with it its speed, already grows with the load through irep.
 So the booster has no comparator and no second part.
+
+Settling set by the soft start
+------------------------------
+
+After the 10 uA to 4 mA step the output sat 4.5 to 7.7 mV above its loaded level and decayed with the soft start's own 2.25 us, so the settling to 3 mV took 3.1 to 3.3 us and to 1.2 mV 4.7 to 6.1 us.
+The tail swings about 0.2 V with the adaptive tail, and the pair's 0.21 pF of gate couples that swing into vref_int, which the filter holds at 229 kOhm.
+A filter of two thirds of the resistance shortened the settling (1.1 to 2.3 us) but kept the same kick and its slow tail.
+A timer in the soft start (four pref units in series charging 4 pF of nfet gate) now closes a switch across the filter 22 to 35 us after the supply starts, once the output is up, and vref_int sits on the reference's own source from then on.
+The first timer, with half the capacitance and a first inverter of equal widths, closed at 18.6 us at ss_cold and 1.5 V, while the output was still 1 mV from its level, so its capacitor was doubled and its threshold raised to about 0.37 vin.
+The switch costs 0.5 degrees of the no-load margin at ff_hot and 6 to 10 dB of the booster's rejection at 1 MHz and 4 mA at tt and ff_hot, and gains 2.7 dB of rejection at 1 kHz at ss_cold.

@@ -75,7 +75,7 @@ The table is generated from the sign-off's runs with the core extracted (``make 
 Sequence
 --------
 
-1. Power. Apply vin at 1.8 V, vref and ibias, with tst_rst_n low, and wait 25 us (start-up settles within 20 us at every corner).
+1. Power. Apply vin at 1.8 V, vref and ibias, with tst_rst_n low, and wait 50 us. Start-up settles within 20 us at every corner, and the soft start hands vref_int to the reference and drops its start-up tail current within 35 us.
 2. Quiescent current. With the logic in reset (sink off, switch open), read the vin current and hold it to the upper and the lower limit.
 3. Release tst_rst_n, load the word 1001 (observe, 10 uA) and wait 10 us. The output settles at 10 uA, and tst_out follows vout within 1 mV in under 0.2 us of the switch closing.
 4. DC output. Read tst_out.

@@ -18,13 +18,13 @@ xp1b isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 p
 xp1c isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1d isink pref vin vin sky130_fd_pr__pfet_01v8 w=2 l=3.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output bleed, 7.5 uA from vout
+* output bleed, 7.75 uA from vout
 * keeps the pass device near 10 uA at no load, so its gm holds the no-load output pole
-* above the crossover; four units of 7.5 nfet 2/6 widths
-xn9a bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn9b bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn9c bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xn9d bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15 l=6 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* above the crossover; four units of 7.75 nfet 2/6 widths
+xn9a bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xn9b bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xn9c bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
+xn9d bleed ibias vss vss sky130_fd_pr__nfet_01v8 w=15.5 l=6 nf=1 ad=4.495 as=4.495 pd=31.58 ps=31.58
 
 * replica current diode, four units
 * short devices so the node stays fast at the nA that the replica carries at no load

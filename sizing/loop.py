@@ -37,7 +37,7 @@ DESIGN = dict(
     # from the bench current plus a multiple of the replica current, and the
     # bleed holds a standing current through the pass device
     tail_fixed=0.38e-6, tail_gain=6.0, cascode_fixed=1.0e-6, cascode_gain=7.0,
-    standing=7.5e-6,
+    standing=7.75e-6,
     pass_ad=11.6, pass_pd=82.9,
 
     # bias network
