@@ -19,8 +19,8 @@ ctester tst_out 0 10p
 iload vout 0 dc {iload}
 
 * the macro's analog leaves as ldo_analog wires them, with irep split at the core's port
-xsoft vref vref_int 0 ldo_soft_start
-xbias vin 0 ibias irep_bias vtail vbp vbcp vbcn pref vbnf isink vout ldo_bias
+xsoft vin 0 vref vref_int pref armed ldo_soft_start
+xbias vin 0 ibias irep_bias vtail vbp vbcp vbcn pref vbnf isink vout armed ldo_bias
 xcore vin 0 vout fb_in vref_int irep_core vtail vbp vbcp vbcn ibias pref vbnf boost_off gate gate ldo_core
 xladder vout fb_tap 0 ldo_ladder
 xcap vout 0 ldo_output_cap

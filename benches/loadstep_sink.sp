@@ -25,7 +25,7 @@ iload vout 0 pwl 0 {10u * (1 - sink)} 20u {10u * (1 - sink)} 21u {4m * (1 - sink
 * measured; it sits on vout in both runs. Its enables are driven as the test logic
 * drives them: 10 uA on from the start and beneath 4 mA, 4 mA from 20 us to 41 us.
 iibias_sink vin ibias_sink dc 1u
-xbias_sink vin 0 ibias_sink 0 vtail_sink vbp_sink vbcp_sink vbcn_sink pref_sink vbnf_sink sink_ref vin ldo_bias
+xbias_sink vin 0 ibias_sink 0 vtail_sink vbp_sink vbcp_sink vbcn_sink pref_sink vbnf_sink sink_ref vin 0 ldo_bias
 vsense vout sink_out dc 0
 v10u drive_10u 0 dc {sink * vdd}
 v4m drive_4m 0 pwl 0 0 20u 0 20.005u {sink * vdd} 41u {sink * vdd} 41.005u 0

@@ -28,8 +28,9 @@ xdut vin 0 vout vref ibias sink_10u sink_1m sink_4m obs_en tst_out boost_off fb 
 set num_threads=1
 
 * Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
-* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
-optran 0 0 0 1u 100u 0
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch,
+* and so did power-up steps of 1 us at ss_cold and 4 mA (fb near 1.4 kV).
+optran 0 0 0 100n 100u 0
 set wr_singlescale
 set wr_vecnames
 
@@ -42,7 +43,7 @@ let gain = mag(v(vout))/mag(v(vin))
 * booster off, from a power-up of its own
 alterparam booster_off = 1
 reset
-optran 0 0 0 1u 100u 0
+optran 0 0 0 100n 100u 0
 op
 wrdata op_off.dat v(vin) v(vout) v(fb) v(gate) v(boost_off) v(xdut.xcore.cc1) v(xdut.xcore.cc2) v(xdut.xcore.fold) v(xdut.xcore.tail)
 ac dec 20 100 100meg

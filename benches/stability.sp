@@ -40,8 +40,9 @@ ifb_inject 0 fb_probe dc 0 ac 0
 set num_threads=1
 
 * Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
-* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch.
-optran 0 0 0 1u 100u 0
+* start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch,
+* and so did power-up steps of 1 us at ss_cold and 4 mA (fb near 1.4 kV).
+optran 0 0 0 100n 100u 0
 set wr_singlescale
 set wr_vecnames
 op

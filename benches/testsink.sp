@@ -7,7 +7,7 @@ vsink_supply vin_sink 0 dc {vdd}
 iibias vin ibias dc 1u
 
 * bias block for the sink's reference, replica input held at vss, bleed returned to vin
-xbias vin 0 ibias 0 vtail vbp vbcp vbcn pref vbnf sink_ref vin ldo_bias
+xbias vin 0 ibias 0 vtail vbp vbcp vbcn pref vbnf sink_ref vin 0 ldo_bias
 
 * output held at 1.2 V, the source's current is the sink current
 vout_hold vout 0 dc 1.2

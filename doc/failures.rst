@@ -134,6 +134,7 @@ Test logic co-simulation runs once a process
 Icarus's engine in d_cosim can start only once per ngspice process.
 A second analysis in the same deck prints "This VVP simulation has already run and can not be reused" and leaves the logic dead with its outputs low, and ngspice still exits 0.
 Every deck that contains the test logic runs exactly one analysis, and the AC benches use the ldo_analog subcircuit, which has no logic.
+A deck with a DC sweep followed by a transient also hung at ss_cold, with ngspice waiting on a lock and using no CPU, so the overload and short runs are separate decks.
 
 Stability probe that saw only the outer loop
 --------------------------------------------
@@ -301,3 +302,69 @@ A filter of two thirds of the resistance shortened the settling (1.1 to 2.3 us) 
 A timer in the soft start (four pref units in series charging 4 pF of nfet gate) now closes a switch across the filter 22 to 35 us after the supply starts, once the output is up, and vref_int sits on the reference's own source from then on.
 The first timer, with half the capacitance and a first inverter of equal widths, closed at 18.6 us at ss_cold and 1.5 V, while the output was still 1 mV from its level, so its capacitor was doubled and its threshold raised to about 0.37 vin.
 The switch costs 0.5 degrees of the no-load margin at ff_hot and 6 to 10 dB of the booster's rejection at 1 MHz and 4 mA at tt and ff_hot, and gains 2.7 dB of rejection at 1 kHz at ss_cold.
+
+Margins at the worst corners
+----------------------------
+
+The undershoot was 144.1 mV at ff_hot and 147.4 mV at ff, 70 C and 1.5 V on the extracted core, and the no-load phase margin at ff_hot 45.75 degrees, against design targets of 135 mV and 50 degrees.
+In the first 0.1 us of the load edge the gate moves only through Cc1 and Cc2, by about (Cc1 + Cc2) / C_gate for each volt at the output, and Cc2's current cut off the pmos cascode at its 1.5 uA of idle current, so that Cc2 stopped helping.
+The output capacitor hardly moves the undershoot (16 units in place of 13 moved it by 0.2 mV) and trades the no-load margin against the margin at 4 mA, and so do Cc1 and Cc2.
+The attempts, on the schematic core (undershoot at ff, 70 C and 1.5 V; phase margin at ff_hot with no load; at ss_cold and 4 mA):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Change
+     - Undershoot, mV
+     - No load, deg
+     - 4 mA, deg
+     - Other cost
+   * - Cc1 and Cc2 1.2 times the area
+     - 123.1
+     - 51.6
+     - 43.3
+     - PSRR at 1 MHz, 4 mA and tt 42.3 dB against 55.6, since Cc2 no longer matches Cps
+   * - Cc1 alone, then Cc2 alone, 1.2 times
+     - 128.3 / 131.0
+     - 48.7 / 49.2
+     - 46.4 / 45.8
+     -
+   * - Cc 1.2 times, six source units a side, 6.75 uA bleed
+     - 117.2
+     - 52.7
+     - 49.7
+     - PSRR at 1 kHz at ss_cold 44.9 dB, start-up 20.07 us
+   * - pmos cascodes 200 um wide
+     - +6
+     - -1.2
+     - +1.5
+     -
+   * - 1 uA of fixed source current a side
+     - 131.0
+     - 47.7
+     - 49.3
+     -
+   * - Cc1 1.25 times, 1 uA a side, 7.5 uA bleed
+     - 122.1
+     - 50.8
+     - 45.9
+     - start-up 18.1 us
+
+The last was kept, with Cc1 drawn as a 26.95 by 21.55 um rectangle in Cc2's height, and a bleed of 7.75 uA.
+The soft start's hand-over took 0.5 degrees of the no-load margin at ff_hot, and 7.5 uA left 49.85 degrees on the extracted core, so the bleed went back up by a quarter of a microamp (50.0 degrees, 19.78 uA at tt).
+A Cc1 of 28.5 um gained 0.9 degrees more, but the operating point of the stability bench at ss_cold and 4 mA then started the output at -0.74 V, so it was not kept.
+
+Start-up slewed by the larger Cc1
+---------------------------------
+
+With Cc1 at 1.17 pF the start-up at ss_cold and 1.5 V took 19.48 us on the extracted core, 0.5 us inside the row, against 18.9 us before.
+The output rises at the idle tail's current over Cc1 + Cc2 (0.14 V/us at ss_cold), and a higher tail floor costs the no-load margin at ff_hot (R22).
+Two more floor units on vtail, switched by the soft start's armed signal, now raise the floor only until the timer trips, and the start-up takes 13.3 us at worst with a peak of 1.219 V.
+
+Bias loop under mismatch
+------------------------
+
+Lowering the sources' floor to 0.45 uA, so that the sources and the tail follow one law, cut the seeds in which the bias loop alone is regenerative only from 22 to 17 at tt and ss_cold, took the undershoot at ff_hot to 157.9 mV and the no-load margin there to 41.8 degrees (extracted core), and was reverted.
+The bench that breaks the bias loop at irep finds the spread mostly in the booster's fixed units, whose mismatch does not follow the tail's law while the pair's rebalancing does.
+Units of nine times the area removed every regenerative seed at tt and ff_hot in a schematic trial, but larger booster units cost no-load margin (booster's fixed current, above), so the booster's units were left at the bias mirrors' size, and the runs through dropout and release show that the regulator does not latch.

@@ -4,6 +4,7 @@ Bidlo is a capacitor-less low-dropout regulator, a hard macro on SKY130 for a re
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V, at 0 to 70 C, with no external capacitor.
 The loop uses symmetric single-ended cascode compensation: the folded-cascode error amplifier carries Cc1 on its NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
 The amplifier's tail and cascode currents follow the load through a 1:800 replica of the pass device, so the loop is slow and stable at no load and fast at 4 mA, and the fast loop through Cc1, Cc2 and the pass gate stays damped at every load.
+A soft start filters the reference while the output comes up and then hands it to the amplifier directly, so that the loop alone sets the settling after a load step.
 A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the output holds still at the inductive link's 1 MHz carrier and through its supply steps, and a pin, boost_off, switches it off.
 A production tester steps an on-chip load sink and observes the output through a 4-bit word that it clocks in.
 
@@ -16,6 +17,7 @@ A production tester steps an on-chip load sink and observes the output through a
           ▲  bias     (amplifier, Cc1, Cc2, pass device)        ├─ ldo_ladder (with Cff) ─ fb ─► ldo_core
           └── replica current                                   ├─ ldo_test_sink ◄─ sink enables
  vref ─► ldo_soft_start ─ vref_int ─► ldo_core                  └─ ldo_observe ─► tst_out
+          └─ armed (start-up) ─► ldo_bias
  boost_off ─► ldo_pins (pull-downs) ─► ldo_core (PSRR booster, Cps from vin onto the pass gate)
  tst_rst_n, tst_clk, tst_din, tst_load ─► ldo_pins ─► test logic (SystemVerilog) ─► sink enables, observe enable
 ```
@@ -113,7 +115,7 @@ This one installs them and passes the tests (pytest, the whole sign-off, then th
     bash .ci/setup && make check
 
 `make loop` prints the loop sizing table (every closed-loop root below ten times the crossover at each corner and load, with the least-damped pair marked, and the supply rejection at 1 MHz with the booster on and off).
-The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE), `make model-records` (the Verilog-A model's undershoot against edge time and step size, and its output under supply ripple) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check`, `make noise` and `make model-records`).
+The runs outside CI are `make review` (the first review's one-off runs), `make smallstep` (the ring of a 5% load step at 100 uA, 1 mA and 4 mA, which also draws doc/ring_4ma.png), `make sinkstep` (the load step with the test sink as the load), `make mismatch` (200 seeds of the regulation bench at every corner and both supply ends, and 30 seeds of the amplifier's input offset), `make crossings` (each block's shortest bench at the crossings of process, supply, temperature and passives), `make schematic` (every bench of the sign-off on the schematic core, beside CI's extracted one), `make stability-mismatch` (the phase margin under 30 seeds at ff_hot with no load and 10 uA), `make noise` (the output noise at tt), `make layout-png` (the picture of the drawn core, with KLayout's Python in $PYTHON_EXE), `make model-records` (the Verilog-A model's undershoot against edge time and step size, and its output under supply ripple), `make latch` (dropout at 4 mA and back at no load, then a 2 ns release, over 30 seeds at every corner, with the quiescent current after each event), `make bias-loop` (the replica bias loop broken at irep with the outer loop open, and the count of fb breaks that start near -180 degrees, over 30 seeds), `make open-bias` (a power-up with the ibias source at 0 A at every corner, then the load step; about 20 minutes at ss_cold), `make short-output` (a load sweep to 200 mA and a 1 Ohm short on vout at every corner) and `make datasheet` (the datasheet's tables and curves, from the runs of `make check`, `make noise` and `make model-records`).
 `make logic` and `make flow` run the logic's testbench and its OpenROAD flow as the sign-off does.
 
 ## Repository
