@@ -25,7 +25,9 @@ xdut vin 0 vout vref ibias tst_rst_n tst_clk tst_din tst_load tst_out boost_off 
 .control
 set num_threads=1
 save v(vin) vvin#branch v(vout) @iload[current] v(xdut.xanalog.vbnf) v(xdut.fb) v(xdut.gate) v(xdut.xanalog.xcore.cc1) v(xdut.xanalog.xcore.cc2) v(xdut.xanalog.xcore.fold) v(xdut.xanalog.xcore.tail)
-tran 10n 390u 0 50n
+* the power-up starts from zero with no operating point: at t = 0 the kit's xhigh_po soft-start
+* resistors found a false point in 3 of 30 seeds at ss_cold (inner nodes near -185 V, vref_int at -2 V)
+tran 10n 390u 0 50n uic
 let isupply = -i(vvin)
 let iload = @iload[current]
 set wr_singlescale
