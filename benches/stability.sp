@@ -41,8 +41,8 @@ set num_threads=1
 
 * Every cold operating point is a 100 us power-up from the nodeset levels. A Newton
 * start, gmin or source stepping can put the xhigh_po ladder on a false point under mismatch,
-* and so did power-up steps of 1 us at ss_cold and 4 mA (fb near 1.4 kV).
-optran 0 0 0 100n 100u 0
+* and so did power-up steps of 1 us at ss_cold and 4 mA and of 100 ns at ss_cold and 10 uA.
+optran 0 0 0 300n 100u 0
 set wr_singlescale
 set wr_vecnames
 op

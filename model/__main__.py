@@ -84,9 +84,9 @@ def model_deck(osdi, parameters, vdd, vref):
         load_line(),
         "nldo vin 0 vout vref 0 ldo",
         f".model ldo ldo_model {card}",
-        # 100 ns power-up steps: with 1 us, the parameters fitted to a faulty core stalled there
+        # 300 ns power-up steps: 1 us stalled on the parameters fitted to a faulty core, 100 ns at tt
         ".control", "set num_threads=1",
-        "optran 0 0 0 100n 100u 0",
+        "optran 0 0 0 300n 100u 0",
         "save v(vin) v(vout) @iload[current]",
         "tran 5n 62u 0 20n",
         "let iload = @iload[current]",
