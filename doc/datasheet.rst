@@ -4,7 +4,8 @@ Bidlo datasheet
 Bidlo is a capacitor-less low-dropout regulator for a remotely powered cortical implant, delivered as a hard macro on SKY130.
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V at 0 to 70 C, with a 100 pF output capacitor inside the macro and none outside.
 A folded-cascode error amplifier drives a 960 um PMOS pass device, and the loop uses symmetric single-ended cascode compensation: Cc1 on the amplifier's NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
-The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow at no load and fast at full load, and the quiescent current stays near 18 uA.
+The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow at no load and fast at full load, and the quiescent current stays near 20 uA.
+A soft start filters the reference while the output comes up, with a raised amplifier tail for a faster start-up, and 22 to 35 us after the supply starts it hands the reference to the amplifier directly, so that the loop alone sets the settling after a load step.
 A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the gate follows the supply and the output holds still at the inductive link's 1 MHz carrier and through the link's supply steps.
 A pin, boost_off, switches the booster off for test.
 A test sink and an observe switch, set by a 4-bit word that a production tester clocks in, step the load and bring the output to a test pin.
@@ -206,7 +207,7 @@ Records on the model
 
 The records below are too long for CI and run on the Verilog-A model (model/ldo.va, ``make model-records``), with the parameters that the sign-off's model bench fits at each corner from block simulations of the extracted core and the schematic blocks around it.
 They are model figures.
-The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.65 to 0.96 us against 3.1 to 3.3 us), because it leaves out the coupling of the input pair's gate into the soft-start node.
+The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.70 to 0.81 us against 1.2 to 1.3 us in the model bench on this revision), because it leaves out the coupling of the input pair's gate into vref_int. The model's soft start is the filter alone: it has no hand-over, which moves nothing in its benches, whose reference is steady.
 Its supply ripple figures carry Cc2's path from the supply and the booster's, with boost_off high and low, but leave out the amplifier's bias paths from the supply.
 At 1 MHz and 1.9 V the model gives 14.5 dB at 10 uA with the booster on and 6.4 dB with it off at tt, against 13.1 and 4.4 dB on the extracted core (psrr bench), and 46.4 and 29.7 dB at 4 mA against 54.8 and 28.2 dB, while at ss_cold and 4 mA it gives 46.0 dB where the transistors give 35.0 dB.
 

@@ -14,6 +14,7 @@ The runs are named as follows.
 "Loop" is ``make loop`` (``sizing/loop.py``) on this revision.
 "Smallstep" is ``make smallstep`` on the schematic netlists of this revision.
 "Review", "sinkstep", "mismatch" and "crossings" are the make targets of those names, run once outside CI on the schematic netlists of the revision before the core was drawn (before R21 to R23), unless the row says otherwise.
+The rows R22 to R34 give this revision's runs: CI with the soft start's hand-over, the start-up floor, Cc1 at 1.17 pF, 1 uA of booster source current a side and a 7.75 uA bleed, and make crossings, make latch, make stability-mismatch and the fb count of make bias-loop on the extracted core of the same revision.
 
 .. list-table::
    :header-rows: 1
@@ -133,43 +134,43 @@ The runs are named as follows.
    * - R22
      - On the extracted core the start-up at ss_cold and 1.5 V took 20.29 us, and 20.09 us with the smaller capacitors, because the tail's well must follow fb up at half the output's rate.
      - major
-     - The tail floor is 0.38 uA (the three floor units 2.3 um wide), which costs 1.4 degrees of no-load margin at ff_hot. A start-up boost on vout was tried and dropped (design failures).
-     - CI: startup settling 16.9, 18.9 and 14.8 us (tt, ss_cold, ff_hot). Schematic: 16.4, 18.0 and 14.4 us.
+     - The tail floor is 0.38 uA (the three floor units 2.3 um wide), which costs 1.4 degrees of no-load margin at ff_hot. A start-up boost on vout was tried and dropped (design failures). With Cc1 at 1.17 pF (R29) two more floor units on vtail hold the tail up until the soft start's timer trips.
+     - CI: startup settling 12.0, 13.3 and 11.4 us (tt, ss_cold, ff_hot), peak 1.219 V at most. With Cc1 at 1.17 pF and no start-up floor, 19.48 us at ss_cold and 1.5 V (signoff sim, extracted core).
    * - R23
      - With the raised floor, fb went to -0.10 to -0.12 V in the start-up at tt at every supply and in the system bench at tt, on the extracted and the schematic core, and the bench's check refused those runs. The sources' 3 pF of gate held vbp near vin during the supply ramp, so the sources, cascodes and sinks woke only near 1.4 V, after the lvt tail, which charged fold and tail to 0.77 V and then discharged them through the pair.
      - major
      - A static start-up kick in ldo_bias: a copy of the tail's diode current lifts the gate of a pull-down on vbp until vbcn is awake, which then holds it low (0.1 uA at no load). A capacitive kick worked in the start-up but stalled two mismatch samples at ss_cold and 1.95 V (design failures).
-     - The start-up bench on this revision (signoff sim, every corner and supply): fb stays above -0.021 V. CI: the start-up and system benches print their figures at every corner, and all 30 seeds of the regulation bench at every corner and supply give a figure.
+     - The start-up bench on this revision (signoff sim, every corner and supply, extracted core): fb stays above -0.030 V with the start-up floor. CI: the start-up and system benches print their figures at every corner, and all 30 seeds of the regulation bench at every corner and supply give a figure.
    * - R24
      - A supply edge of 1.5 to 1.95 V in 1 us at no load moved vout by +117 and -128 mV, because Cc2 draws Cc2 dvin/dt out of the pmos cascode, whose node follows vin, and the no-load tail cannot replace it.
      - major
      - The PSRR booster (R30, R31) and the line bench (project row line_step, at most 50 mV at 0, 10 uA and 4 mA).
      - CI: line_step 32.0, 34.6 and 30.0 mV at no load, 25.8, 28.1 and 23.2 mV at 10 uA and 2.2 to 2.4 mV at 4 mA (tt, ss_cold, ff_hot). The rising edge is the worse one, where the booster's 0.5 uA must carry Cps dvin/dt, and at no load its peak is followed by one dip of about 10 mV below the level before the output settles, within about 2 us (doc/line.png).
    * - R25
-     - The settling after the load step is set by the soft start's own time constant, because the tail's swing couples through the pair into vref_int.
+     - After the 10 uA to 4 mA step the output sat 4.5 to 7.7 mV above its loaded level and decayed with the soft start's own 2.25 us, because the tail's swing couples through the pair's gate into vref_int; settling took 3.1 to 3.3 us to 3 mV and 4.7 to 6.1 us to 1.2 mV.
      - major
-     - None in this revision.
-     - CI: settling 3.34, 3.28 and 3.12 us (tt, ss_cold, ff_hot). A soft start of two thirds of its resistance gave 2.33, 1.10 and 2.21 us in a trial beside the benches, on the schematic of an earlier cut of the booster, with the start-up unchanged.
+     - A timer in the soft start (four pref units in series into 4 pF of nfet gate and a two-inverter buffer) closes an nfet switch across the filter 22 to 35 us after the supply starts, once the output is up, so vref_int sits on the reference's own source. The switch costs no standing current.
+     - CI: settling 1.31, 1.38 and 1.18 us (tt, ss_cold, ff_hot), settle_fine_us 1.55, 1.67 and 1.38 us (project row settling_fine, at most 3 us; goal 1.6 us missed at ss_cold, on the pending list). Start-up: the timer trips 22.2 to 34.5 us after the supply starts, when the output is within 3 mV of its level (signoff sim startup, every corner and supply, extracted core).
    * - R26
-     - After a fast release the output dips 80 to 90 mV below its level.
+     - After a 2 ns release of 4 mA the output peaks, the gate sits near vin for about 1 us, and the output then dips 80 to 90 mV below its level.
      - minor
-     - None in this revision.
-     - Not run on this revision.
+     - None in this revision. The bias follows the pass current down through the replica's 0.8 MHz low-pass, and the runs of R34 show that the dip never turns into a latch.
+     - The loadstep bench prints the lowest output after the release's peak and its depth below the final level (release_low_v, release_dip_mv). With its 1 us edge the dip is 0.8 to 9.4 mV (signoff sim loadstep at the three corners, extracted core). make latch, 2 ns release over 30 seeds, extracted core: 74.8 to 89.9, 83.1 to 100.0 and 58.0 to 68.7 mV below the final level (tt, ss_cold, ff_hot), lowest output 1.094 V.
    * - R27
-     - An open ibias passes the tester's DC tests, because the replica loop keeps the amplifier alive on 1.9 to 3.3 uA.
+     - An open ibias passes the tester's DC tests, because the replica loop keeps the amplifier biased on its own, on 1.9 to 3.3 uA.
      - minor
-     - None in this revision.
-     - Not run on this revision.
+     - The tester procedure holds the quiescent current of its step 2 to a lower limit of 15 uA: the lowest no-load supply current of a good part, 18.23 uA (sf, crossings, before the light-load repairs), less 0.80 uA (3 sigma over 30 seeds at tt), 1 uA for a bias source fed apart from vin and 1 uA for later circuit changes, rounded down.
+     - make open-bias (ibias source at 0 A, core extracted, before the light-load repairs): output within 1% of its level after 615, 1871 and 113 us (tt, ss_cold, ff_hot), supply current at no load 2.25, 1.87 and 3.28 uA and at most 4.92 uA from 20 us on, undershoot of the 10 uA to 4 mA step 285.3, 275.7 and 283.5 mV. Such a part fails the limit at every corner. Quiescent bench on this revision: 19.78 at tt in CI, 19.24 to 20.54 at the three corners (signoff sim quiescent) uA (tt, ss_cold, ff_hot); crossings 18.73 to 21.05 uA.
    * - R28
      - The output has no current limit.
      - minor
-     - None in this revision.
-     - Not run on this revision.
+     - None in this revision. The datasheet states it, with the current into a short at each corner.
+     - make short-output (core extracted, before the light-load repairs): vout falls 30 mV at 77.4, 26.5 and 114.6 mA (tt, ss_cold, ff_hot), and 1 Ohm from vout to vss draws 125.0, 51.6 and 182.4 mA (peaks 125.8, 59.1 and 182.8 mA), with the pass gate at 50 to 84 mV.
    * - R29
-     - The margins at the worst corners are thin.
+     - Undershoot 144.8 mV at ff_hot and 147.4 mV at ff, 70 C and 1.5 V, and 45.75 degrees at ff_hot with no load, against design targets of 135 mV and 50 degrees.
      - minor
-     - None in this revision; the booster costs 0.65 degrees of the no-load margin at ff_hot.
-     - CI: phase margin 45.75 degrees at ff_hot with no load and observe closed (46.4 before the booster), undershoot 144.1 mV at ff_hot, PSRR at 1 kHz 48.0 dB at ss_cold, start-up 18.9 us at ss_cold and 1.5 V.
+     - Cc1 at 1.17 pF (a 26.95 by 21.55 um MIM), Cc2 left as Cps's twin; the booster's fixed sources at 1 uA a side, so that a load edge no longer cuts off the pmos cascode at no load; the bleed at 7.75 uA; and the start-up floor of R22 for the slower start-up. The design failures give the attempts.
+     - CI: undershoot 107.2, 93.6 and 128.4 mV, phase margin 52.1, 47.6 and 50.0 degrees (worst, and 50.0 degrees at ff_hot with no load), quiescent current 19.78 uA. Crossings: make crossings on this revision met every row; undershoot 92.2 to 130.3 mV, phase margin 47.3 degrees at worst, start-up 11.2 to 13.8 us, settle_fine_us 1.30 to 1.82 us; the 20 uA stretch row is missed at ff_hot_1v5 and fs (20.29 and 21.05 uA).
    * - R30
      - A Cps from vin to cc2 carries no current, because cc2 follows vin, and a Cps on cc1 halves the nmos cascode node's pole and spoils the fast pair's damping.
      - critical
@@ -188,25 +189,25 @@ The runs are named as follows.
    * - R33
      - The quiescent budget was stale, and under the 20 uA stretch row 1.7 uA was left.
      - minor
-     - The booster and its twin take 0.96 uA (1.2 uA budgeted), and nothing else was added.
-     - CI: iq 19.25 uA at tt (18.29 uA before the booster), iq_stretch met.
+     - The booster and its twin take 0.96 uA (1.2 uA budgeted). The light-load repairs added 1 uA of fixed booster source current and took 0.25 uA from the bleed; the soft start's timer and the start-up floor draw nothing once the timer has tripped.
+     - CI: iq 19.78 uA at tt (18.29 uA before the booster, 19.25 uA with it), iq_stretch met.
    * - R34
-     - The replica bias loop is regenerative on its own under mismatch, held only by the outer loop.
+     - With the outer loop opened, the replica bias loop alone is regenerative under mismatch, and the outer loop holds it, but does not act in dropout, at start-up or while a release parks the gate.
      - major
-     - None in this revision.
-     - Not run on this revision.
+     - None to the circuit: the runs show that nothing latches. The bias loop bench (broken at irep, outer loop open at AC) finds the spread mostly in the booster's fixed units, whose mismatch does not follow the tail's law; units of nine times the area removed every regenerative seed at tt and ff_hot in a schematic trial, at a cost in no-load margin (design failures).
+     - make bias-loop: on the revision before the light-load repairs (schematic), the bias loop alone had a gain below -1 in 41 of 174 seeds at no load and 10 uA, from -10.2 to +11.7, nominal +1.2 to +2.9; not repeated on this revision. The fb break starts near -180 degrees in 16 of 180 seeds on this revision (tt 1 and 2, ss_cold 5 and 7, ff_hot 0 and 1 at no load and 10 uA, extracted core), against 26 of 180 before. make latch (dropout to 1.1 V at 4 mA and back at no load, then a 2 ns release, 30 seeds at every corner, extracted core): no seed latches: the quiescent current after the dropout and after the release differs from its value before by at most 0.021% and the output by at most 6 uV; at ss_cold 3 of 30 seeds first found a false operating point of the soft start's xhigh_po resistors at t = 0 (vref_int at -2 V) and never started, so the run starts from zero without an operating point (uic), after which all 30 give figures.
 
 Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, configured in review/crossings.toml: ss at 0 C and 1.95 V, ff at 70 C and 1.5 V, ss at 0 C and 1.5 V with resistors and capacitors low, ff at 70 C and 1.95 V with them high, and sf and fs at 1.8 V and 27 C.
-Every row was met there, and every run printed its figures.
-The worst phase margin was 49.5 degrees at the locked loads and 52.2 degrees at the loads between them, the output stayed within 1.1989 to 1.2041 V (1.1892 to 1.2109 V over 30 seeds), start-up settled in 15.1 to 18.4 us with a peak of 1.2052 V at most, the sink gave 3.85 to 4.29 mA with edges of 0.74 to 0.89 us, and the quiescent current was 16.96 to 19.29 uA.
+On this revision, with the core extracted and the load step added, every row was met there and every run printed its figures; only the 20 uA stretch row was missed, at ff_hot_1v5 and fs.
+The worst phase margin was 47.3 degrees at the locked loads and 50.0 degrees at the loads between them, the output stayed within 1.1990 to 1.2075 V (1.1781 to 1.2184 V over 30 seeds), start-up settled in 11.2 to 13.8 us with a peak of 1.2193 V at most, the undershoot was 92.2 to 130.3 mV, the settling to 1.2 mV 1.30 to 1.82 us, the sink gave 3.85 to 4.29 mA with edges of 0.74 to 0.89 us, and the quiescent current was 18.73 to 21.05 uA.
 
 The drawn core
 --------------
 
-The table gives each row's worst value at each corner on the schematic core (``make schematic``) and on the extracted core (CI), both on this revision, with the booster drawn.
+The table gives each row's worst value at each corner on the schematic core (``make schematic``) and on the extracted core (CI), both on the revision with the booster drawn and before the light-load repairs; ``make schematic`` was not repeated on this revision, whose CI figures are in the README.
 The blocks around the core are schematics in both.
 Rows whose figures did not move (the test sink's current, edge and delay) are left out.
 

@@ -52,51 +52,51 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1999 |
-| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.2041 | 1.2033 | 1.2055 |
-| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.1920 | 1.1913 | 1.1927 |
-| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.2161 | 1.2155 | 1.2168 |
-| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 19.25 | | |
-| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 54.6 | 50.7 | 45.7 |
-| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 57.7 | 52.8 | 51.1 |
-| Phase margin with the booster off, 0, 10 uA and 4 mA (project row) | >= 45 deg | 54.6 | 50.7 | 45.7 |
-| Crossover at 4 mA, gate break / fb break (not a row) | | 74.5 / 12.8 MHz | 75.2 / 9.8 MHz | 65.6 / 14.5 MHz |
-| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 122.7 | 107.7 | 144.1 |
-| Settling to 3 mV | <= 4 us | 3.34 | 3.28 | 3.12 |
-| Overshoot on release | <= 150 mV | 41.0 | 38.8 | 44.8 |
-| PSRR at 1 kHz, 4 mA | >= 46 dB | 51.0 | 48.0 | 51.2 |
-| PSRR at 100 kHz, 4 mA | >= 26 dB | 47.1 | 42.2 | 47.0 |
-| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 54.8 | 35.0 | 60.9 |
-| PSRR at 1 MHz, 1 mA and 4 mA (project row) | >= 30 dB | 38.2 | 34.9 | 41.3 |
-| PSRR at 1 MHz, 10 uA (project row, pending) | >= 20 dB | 13.1 | 12.5 | 13.5 |
-| PSRR at 1 MHz, booster on less off, 10 uA to 4 mA (project row) | >= 6 dB | 8.6 | 8.4 | 8.6 |
-| Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 32.0 | 34.6 | 30.0 |
-| Load ramp and boost_off toggles, from 1.2 V (project row) | <= 50 mV | 3.7 | 2.7 | 5.6 |
-| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 16.9 | 18.9 | 14.8 |
-| Start-up peak | <= 1.3 V | 1.210 | 1.207 | 1.212 |
+| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.2000 |
+| Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.206 | 1.205 | 1.207 |
+| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.180 | 1.178 | 1.184 |
+| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.217 | 1.216 | 1.218 |
+| Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 19.78 | | |
+| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 52.1 | 47.6 | 50.0 |
+| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 55.7 | 50.2 | 55.1 |
+| Phase margin with the booster off, 0, 10 uA and 4 mA (project row) | >= 45 deg | 52.1 | 47.6 | 50.0 |
+| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 107.2 | 93.6 | 128.4 |
+| Settling to 3 mV | <= 4 us | 1.31 | 1.38 | 1.18 |
+| Settling to 1.2 mV (project row; goal 1.6 us) | <= 3 us | 1.55 | 1.67 | 1.38 |
+| Overshoot on release | <= 150 mV | 40.8 | 38.1 | 45.1 |
+| PSRR at 1 kHz, 4 mA | >= 46 dB | 51.3 | 47.8 | 51.1 |
+| PSRR at 100 kHz, 4 mA | >= 26 dB | 51.5 | 47.2 | 51.4 |
+| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 48.8 | 34.7 | 50.5 |
+| PSRR at 1 MHz, 1 mA and 4 mA (project row) | >= 30 dB | 37.4 | 34.6 | 39.7 |
+| PSRR at 1 MHz, 10 uA (project row, pending) | >= 20 dB | 14.5 | 13.9 | 14.9 |
+| PSRR at 1 MHz, booster on less off, 10 uA to 4 mA (project row) | >= 6 dB | 8.8 | 8.4 | 8.9 |
+| Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 30.8 | 33.3 | 28.9 |
+| Load ramp and boost_off toggles, from 1.2 V (project row) | <= 50 mV | 5.2 | 2.3 | 7.4 |
+| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 12.0 | 13.3 | 11.4 |
+| Start-up peak | <= 1.3 V | 1.212 | 1.210 | 1.219 |
 | Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
 | Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.79 | 0.84 | 0.78 |
 | Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.12 | 0.14 | 0.12 |
 | Observed output error, 10 pF tester load | <= 3 mV | < 0.1 | < 0.1 | < 0.1 |
-| Whole macro under the tester's sequence | <= 30 mV | 5.9 | 4.3 | 5.7 |
-| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 113.4 | 90.4 | 138.8 |
+| Whole macro under the tester's sequence | <= 30 mV | 5.2 | 7.4 | 8.2 |
+| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 99.6 | 81.3 | 123.7 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
-The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 45.75 degrees, ff_hot, no load, observe closed), and its layout fault fails LVS.
-Both stretch rows are met.
-The booster adds 8.4 to 31 dB of rejection at 1 MHz, and 0.96 uA of quiescent current.
-Its rejection at 10 uA misses the project's 20 dB (best 12.5 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 35.0 dB at ss_cold).
+The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 47.6 degrees, ss_cold, 4 mA), and its layout fault fails LVS.
+The stretch row on the quiescent current is met at the three corners, with 0.22 uA to spare, and missed at two crossings (20.29 uA at ff_hot_1v5, 21.05 uA at fs); the stretch row on PSRR at 1 MHz is met.
+The soft start hands vref_int to the reference 22 to 35 us after the supply starts, so the settling to 1.2 mV takes 1.4 to 1.7 us where it took 4.7 to 6.1 us; the published regulator's 1.6 us is a goal, missed at ss_cold.
+Until the hand-over two more tail floor units speed the start-up, which now settles within 13.3 us.
+The booster adds 8.4 to 27 dB of rejection at 1 MHz.
+Its rejection at 10 uA misses the project's 20 dB (best 13.9 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 34.7 dB at ss_cold).
 The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
-The Verilog-A model's undershoot lies within 1.8, 7.8 and 4.8% of the extracted transistors' (tt, ss_cold, ff_hot, `signoff sim signoff/bidlo.toml model` on this revision).
-The thinnest margins are the no-load phase margin at ff_hot (0.75 degrees), the undershoot at ff_hot (5.9 mV), PSRR at 1 kHz at ss_cold (2.0 dB) and the start-up at ss_cold (1.1 us).
-The design targets of the plan are missed in places: the phase margin target of 55 degrees at ss_cold and ff_hot and at tt, the undershoot target of 100 mV at every corner, and the damping of 0.5 at ff_hot with no load (0.45 to 0.48 in sizing/loop.py) and at ss_cold and 4 mA (0.49).
-The sizing script's rejection at 1 MHz lies within 3 dB of the psrr bench (schematic) at 8 of the 9 corners and loads, and 3.4 dB low at tt and 4 mA, where the gm/ID tables hold the sinks' and cascodes' conductance at other drain voltages than theirs.
-Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA, before the booster) the phase margin falls to 43.0 degrees, and 10 of 112 cases are below 45; that item stands on the pending list as out of reach after three attempts.
+The thinnest margins are the phase margin at ss_cold and 4 mA (2.6 degrees), PSRR at 1 kHz at ss_cold (1.8 dB), the output under mismatch at ss_cold (8 mV) and the 50 degree target at ff_hot with no load, met by 0.004 degrees.
+The design targets of the plan are missed in places: the phase margin target of 55 degrees, the undershoot target of 100 mV at ff_hot and tt, and the damping of 0.5, which sizing/loop.py puts at 0.45 at ss_cold and 4 mA.
+Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 46.8 degrees and no case is below 45, but in one seed at 10 uA the loop broken at fb starts at -179.5 degrees, where the replica bias loop alone is regenerative; that item stays on the pending list. `make latch` shows that no seed latches through dropout and a fast release.
 The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
 The design review table in doc/ gives the runs outside CI with their figures, and the design failures beside it record what failed on the way and why.
 
-![The drawn core, 80 um by 118.1 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), the sink stack, the booster's branch and Cps on the left and its low-pass at the bottom](doc/layout_core.png)
+![The drawn core, 80 um by 118.5 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), the sink stack, the booster's branch and Cps on the left and its low-pass at the bottom](doc/layout_core.png)
 
 ![vout after a 200 uA step at 4 mA, schematic, from make smallstep](doc/ring_4ma.png)
 
