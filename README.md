@@ -88,8 +88,9 @@ The soft start hands vref_int to the reference 22 to 35 us after the supply star
 Until the hand-over two more tail floor units speed the start-up, which now settles within 13.3 us.
 The booster adds 8.4 to 27 dB of rejection at 1 MHz.
 Its rejection at 10 uA misses the project's 20 dB (best 13.9 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 34.7 dB at ss_cold).
+The Verilog-A model's undershoot lies within 0.7, 6.0 and 4.5% of the extracted transistors' (tt, ss_cold, ff_hot, CI on this revision).
 The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
-The thinnest margins are the phase margin at ss_cold and 4 mA (2.6 degrees), PSRR at 1 kHz at ss_cold (1.8 dB), the output under mismatch at ss_cold (8 mV) and the 50 degree target at ff_hot with no load, met by 0.004 degrees.
+The thinnest margins are the phase margin at ss_cold and 4 mA (2.6 degrees), PSRR at 1 kHz at ss_cold (1.8 dB), the output under mismatch at ss_cold (8 mV) and the 50 degree target at ff_hot with no load, met by 0.002 degrees with the booster on and missed by 0.02 degrees with it off.
 The design targets of the plan are missed in places: the phase margin target of 55 degrees, the undershoot target of 100 mV at ff_hot and tt, and the damping of 0.5, which sizing/loop.py puts at 0.45 at ss_cold and 4 mA.
 Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 46.8 degrees and no case is below 45, but in one seed at 10 uA the loop broken at fb starts at -179.5 degrees, where the replica bias loop alone is regenerative; that item stays on the pending list. `make latch` shows that no seed latches through dropout and a fast release.
 The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
