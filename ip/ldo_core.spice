@@ -50,7 +50,7 @@ xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 * compensation
 * the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
 * Cc2 at 21.55 um a side gives 0.94 pF, and Cps is its twin; the extraction adds 40 fF between the plates
-* Cc1 at 24.1 um a side gives 1.17 pF. At light load the gate moves by (Cc1 + Cc2) / C_gate
+* Cc1, 26.95 by 21.55 um in Cc2's height, gives 1.17 pF. At light load the gate moves by (Cc1 + Cc2) / C_gate
 * for each volt of undershoot, so Cc1 carries the extra, which Cps need not follow.
 * top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
 xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=26.95 l=21.55

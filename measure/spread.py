@@ -50,20 +50,26 @@ def sample_figures(path, names):
     return found
 
 
-def bench_samples(run, bench, names):
-    """Per group (corner and conditions): the sample count and each sample's figures."""
+def sample_folders(run, bench):
+    """(group, sample number, folder) of every mismatch sample of a bench's run, at least one."""
     folder = pathlib.Path(run) / "spec" / bench
     if not folder.is_dir():
         raise MeasureError(f"{folder}: missing")
-    groups = {}
+    found = []
     for entry in sorted(folder.iterdir()):
         match = SAMPLE_FOLDER.match(entry.name)
-        if not entry.is_dir() or not match:
-            continue
-        figures = sample_figures(entry / "post.log", names)
-        groups.setdefault(match["group"], []).append((int(match["number"]), figures))
-    if not groups:
+        if entry.is_dir() and match:
+            found.append((match["group"], int(match["number"]), entry))
+    if not found:
         raise MeasureError(f"{folder}: no mismatch sample")
+    return found
+
+
+def bench_samples(run, bench, names):
+    """Per group (corner and conditions): the sample count and each sample's figures."""
+    groups = {}
+    for group, number, entry in sample_folders(run, bench):
+        groups.setdefault(group, []).append((number, sample_figures(entry / "post.log", names)))
     return {group: [figures for _, figures in sorted(samples)] for group, samples in groups.items()}
 
 

@@ -10,7 +10,7 @@ import sys
 from .benches import break_gain
 from .data import MeasureError, read_wrdata, scale
 from .loop import START_PHASE
-from .spread import SAMPLE_FOLDER
+from .spread import sample_folders
 
 
 def start_phase(folder, probe):
@@ -27,21 +27,13 @@ def wrong_sign(phase):
 
 def count_rows(run, probe):
     """Per group: samples, samples that start with the wrong sign, samples without data."""
-    folder = pathlib.Path(run) / "spec" / "stability"
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: missing")
     groups = {}
-    for entry in sorted(folder.iterdir()):
-        match = SAMPLE_FOLDER.match(entry.name)
-        if not entry.is_dir() or not match:
-            continue
+    for group, _, entry in sample_folders(run, "stability"):
         try:
             phase = start_phase(entry, probe)
         except MeasureError:
             phase = None
-        groups.setdefault(match["group"], []).append(phase)
-    if not groups:
-        raise MeasureError(f"{folder}: no mismatch sample")
+        groups.setdefault(group, []).append(phase)
     rows = []
     for group, phases in groups.items():
         found = [phase for phase in phases if phase is not None]
