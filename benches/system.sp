@@ -60,5 +60,7 @@ echo "window 48e-6 50.9e-6 observe10u" >> system.txt
 echo "window 62e-6 65.9e-6 sink4m" >> system.txt
 echo "window 76e-6 80e-6 zeros" >> system.txt
 echo "step 51e-6 65.9e-6" >> system.txt
+* the tester's sink reading (procedure step 6): the supply current at 4 mA less that at 10 uA, observe closed in both
+echo "reading observe10u sink4m" >> system.txt
 .endc
 .end

@@ -196,6 +196,11 @@ The rows R22 to R34 give this revision's runs: CI with the soft start's hand-ove
      - major
      - None to the circuit: the runs show that nothing latches. The bias loop bench (broken at irep, outer loop open at AC) finds the spread mostly in the booster's fixed units, whose mismatch does not follow the tail's law; units of nine times the area removed every regenerative seed at tt and ff_hot in a schematic trial, at a cost in no-load margin (design failures).
      - make bias-loop: on the revision before the light-load repairs (schematic), the bias loop alone had a gain below -1 in 41 of 174 seeds at no load and 10 uA, from -10.2 to +11.7, nominal +1.2 to +2.9; not repeated on this revision. The fb break starts near -180 degrees in 16 of 180 seeds on this revision (tt 1 and 2, ss_cold 5 and 7, ff_hot 0 and 1 at no load and 10 uA, extracted core), against 26 of 180 before. make latch (dropout to 1.1 V at 4 mA and back at no load, then a 2 ns release, 30 seeds at every corner, extracted core): no seed latches: the quiescent current after the dropout and after the release differs from its value before by at most 0.021% and the output by at most 6 uV; at ss_cold 3 of 30 seeds first found a false operating point of the soft start's xhigh_po resistors at t = 0 (vref_int at -2 V) and never started, so the run starts from zero without an operating point (uic), after which all 30 give figures.
+   * - R35
+     - Step 6 reads vin current, holding the amplifier's load-following bias, against a limit set for the sink alone.
+     - major
+     - Limit set for the reading: 3.67 to 4.82 mA.
+     - System bench, core extracted: 4.31, 3.98, 4.52 mA (tt, ss_cold, ff_hot).
 
 Crossings
 ---------

@@ -81,6 +81,7 @@ Sequence
 4. DC output. Read tst_out.
 5. Load step. Load the word 1111 (observe, strobe, 4 mA), which leaves the sink at 10 uA. Then give further rising edges of tst_clk with tst_load high, at most one each 10 us, so that the output settles (within 4 us at every corner) between steps. Each odd edge steps the sink up to 4 mA and each even edge back to 10 uA. Capture tst_out from 1 us before each edge to 8 us after it.
 6. Sink current. With the sink held at 4 mA (the word 1011), read the vin current and subtract the reading of step 3.
+   The difference holds the amplifier's bias current as well as the sink's, because the replica makes the amplifier's tail and cascodes follow the load, so its limit below is set for this reading and not for the sink alone.
 7. End. Load the word 0000, or take tst_rst_n low.
 
 Without the strobe, the word 1011 after the word 1001 steps the load once, which is the sequence of the sign-off's system bench.
@@ -89,6 +90,7 @@ Limits
 ------
 
 Production test runs at one temperature, so each limit is the specification's limit tightened by the worst difference between tt and the other corners in the figures above or in the datasheet.
+Where the tester reads another quantity than the one the specification limits, as in step 6, the difference is taken between the reading at tt and the specified quantity at each other corner.
 The output limits allow for the observe path's error, which is under 0.001 mV at DC.
 
 .. list-table::
@@ -115,12 +117,17 @@ The output limits allow for the observe path's error, which is under 0.001 mV at
      - <= 150 mV
      - <= 126 mV
      - the tester's step reads 23.5 mV more undershoot at ff_hot than at tt
-   * - sink current at 4 mA, step 6
-     - 3.2 to 4.8 mA
-     - 3.48 to 4.63 mA
-     - the sink's shift from tt of 0.28 mA down at ss_cold and 0.17 mA up at ff_hot
+   * - sink current at 4 mA, step 6: the vin current at 4 mA less that at 10 uA
+     - 3.2 to 4.8 mA, the sink's own current
+     - 3.67 to 4.82 mA
+     - the reading at tt (4.31 mA) is 0.47 mA above the sink's own current at ss_cold and 0.02 mA below it at ff_hot
 
 A part that fails a test limit is rejected, and the limits are recomputed from the figures whenever the datasheet's figures change.
+
+The step 6 figures are from the system bench, which runs the words 1001 and 1011 in turn and writes the vin current, and from the testsink bench, which holds vout and reads the sink alone (``signoff sim signoff/bidlo.toml system`` and ``testsink``, core extracted).
+The amplifier's share of the reading is 0.19, 0.14 and 0.23 mA at tt, ss_cold and ff_hot.
+Its spread over mismatch is not measured: the two benches hold different devices, so a seed does not draw the same mismatch in both and their samples do not pair.
+Over 30 seeds at tt (``--samples 30``) the reading spans 3.88 to 4.59 mA and the sink's own current 3.53 to 4.66 mA.
 
 Open ibias
 ----------

@@ -460,11 +460,18 @@ def observe(folder):
 
 
 def system_facts(facts):
-    only_keys(facts, {"window", "step", "observe"}, "system.txt")
-    windows = []
+    """Windows by name, the step, the observe switch's net and the tester's reading (two window names)."""
+    only_keys(facts, {"window", "step", "observe", "reading"}, "system.txt")
+    windows = {}
     steps = []
+    readings = []
     for name, fields in facts:
         if name == "observe":
+            continue
+        if name == "reading":
+            if len(fields) != 2:
+                raise MeasureError("system.txt: 'reading' needs 2 fields")
+            readings.append(tuple(fields))
             continue
         expected = 3 if name == "window" else 2
         if len(fields) != expected:
@@ -475,12 +482,22 @@ def system_facts(facts):
             raise MeasureError(f"system.txt: unreadable time in '{name}' line")
         if not end > start:
             raise MeasureError(f"system.txt: '{name}' ends before it starts")
-        (windows if name == "window" else steps).append((start, end))
+        if name == "step":
+            steps.append((start, end))
+        elif fields[2] in windows:
+            raise MeasureError(f"system.txt: window '{fields[2]}' named twice")
+        else:
+            windows[fields[2]] = (start, end)
     if not windows:
         raise MeasureError("system.txt: no window line")
     if len(steps) != 1:
         raise MeasureError("system.txt: needs exactly one step line")
-    return sorted(windows), steps[0], named_net(facts, "observe", "system.txt")
+    if len(readings) != 1:
+        raise MeasureError("system.txt: needs exactly one reading line")
+    for window in readings[0]:
+        if window not in windows:
+            raise MeasureError(f"system.txt: the reading names no window '{window}'")
+    return windows, steps[0], named_net(facts, "observe", "system.txt"), readings[0]
 
 
 def system_error(time, vin, vout, tester, switch, windows):
@@ -507,8 +524,18 @@ def system_undershoot(time, vout, windows, step):
     return level - lowest(time, vout, start, end)
 
 
+def supply_reading(time, supply, low, high):
+    """The tester's sink reading: the supply current's mean over window high less its mean over window low."""
+    reading = time_mean(time, supply, *high) - time_mean(time, supply, *low)
+    if not reading > 0:
+        raise MeasureError(f"system.dat: the supply current does not rise from the reading's first window "
+                           f"to its second ({reading * 1e3:.3g} mA)")
+    return reading
+
+
 def system(folder):
-    windows, step, switch_name = system_facts(read_facts(folder / "system.txt"))
+    named, step, switch_name, (low, high) = system_facts(read_facts(folder / "system.txt"))
+    windows = sorted(named.values())
     trace = checked_trace(folder, "system.dat")
     time = scale(trace, "time", "system.dat")
     vout = column(trace, "v(vout)", "system.dat")
@@ -524,7 +551,8 @@ def system(folder):
         )
     worst = system_error(time, trace["v(vin)"], vout, tester, switch, windows)
     undershoot = system_undershoot(time, vout, windows, step)
-    return [("vout_error_mv", worst * 1e3), ("undershoot_mv", undershoot * 1e3)]
+    reading = supply_reading(time, supply, named[low], named[high])
+    return [("vout_error_mv", worst * 1e3), ("undershoot_mv", undershoot * 1e3), ("sink_reading_ma", reading * 1e3)]
 
 
 def divider_error(frequency, ratio, nominal, top):

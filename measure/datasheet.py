@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from .benches import break_gain
+from .benches import break_gain, system
 from .data import MeasureError, column, read_wrdata, scale
 from .signals import first_crossing, settling_time
 
@@ -227,7 +227,8 @@ def tester_table(build):
     values = read_values(spec / "values.csv")
     rows = []
     for corner in CORNERS:
-        settle = observe_settling(spec / "system" / corner)
+        folder = spec / "system" / corner
+        settle = observe_settling(folder)
         cells = [number(settle * 1e6, "us")]
         for name, pick, unit in (("observe_error", max, "mV"), ("sink_4ma", None, "mA"), ("sink_edge", None, "us"),
                                  ("sink_delay", max, "us"), ("tester_undershoot", max, "mV")):
@@ -235,11 +236,16 @@ def tester_table(build):
             if not found:
                 raise MeasureError(f"values.csv: no {name} at {corner}")
             cells.append(number(pick(found) if pick else found[0], unit))
+        reading = dict(system(folder))["sink_reading_ma"]
+        sink = values["sink_4ma"][corner][0]
+        cells += [number(reading, "mA"), number(reading - sink, "mA")]
         rows.append([corner] + cells)
     return rst_table(["Corner", "tst_out within 1 mV of vout after the observe enable (us)",
                       "tst_out error at DC (mV)", "sink at 4 mA (mA)", "sink edge, 10 to 90% (us)",
-                      "enable to 10% of the step (us)", "undershoot of the tester's step (mV)"],
-                     rows, [10, 18, 14, 14, 14, 14, 16])
+                      "enable to 10% of the step (us)", "undershoot of the tester's step (mV)",
+                      "step 6 reading: vin current at 4 mA less at 10 uA (mA)",
+                      "step 6 reading less the sink (mA)"],
+                     rows, [8, 12, 10, 10, 10, 10, 12, 14, 14])
 
 
 def figure(title):

@@ -378,7 +378,8 @@ def write_system(folder, observe_closed=True, step=4e-3, facts=None):
         "v(obs_en)": switch, "isupply": supply,
     })
     if facts is None:
-        facts = "window 40e-6 50e-6 load4m\nwindow 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n"
+        facts = ("window 40e-6 50e-6 load4m\nwindow 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n"
+                 "reading idle load4m\n")
     (folder / "system.txt").write_text(facts)
 
 
@@ -393,7 +394,7 @@ def test_system_error_skips_the_open_test_pin(tmp_path):
 
 
 def test_system_error_windows_in_either_order(tmp_path):
-    facts = "observe v(obs_en)\nstep 30e-6 60e-6\nwindow 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\n"
+    facts = "reading idle load4m\nobserve v(obs_en)\nstep 30e-6 60e-6\nwindow 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\n"
     write_system(tmp_path, facts=facts)
     assert figures("system", tmp_path)["vout_error_mv"] == pytest.approx(20.0, abs=1e-6)
 
@@ -401,6 +402,38 @@ def test_system_error_windows_in_either_order(tmp_path):
 def test_system_without_the_load_step_fails(tmp_path):
     write_system(tmp_path, step=2e-3)
     with pytest.raises(MeasureError, match="under 3 mA"):
+        figures("system", tmp_path)
+
+
+def test_system_reading_is_the_supply_rise_between_its_windows(tmp_path):
+    write_system(tmp_path)
+    assert figures("system", tmp_path)["sink_reading_ma"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_system_reading_counts_half_a_window_in_the_load(tmp_path):
+    facts = ("window 30e-6 40e-6 half\nwindow 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n"
+             "reading idle half\n")
+    write_system(tmp_path, step=6e-3, facts=facts)
+    assert figures("system", tmp_path)["sink_reading_ma"] == pytest.approx(3.0, abs=0.005)
+
+
+def test_system_reading_with_its_windows_swapped_fails(tmp_path):
+    facts = ("window 40e-6 50e-6 load4m\nwindow 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n"
+             "reading load4m idle\n")
+    write_system(tmp_path, facts=facts)
+    with pytest.raises(MeasureError, match="does not rise"):
+        figures("system", tmp_path)
+
+
+@pytest.mark.parametrize("facts", [
+    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
+    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle load\n",
+    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle\n",
+    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle idle\n",
+])
+def test_system_bad_reading_fails(tmp_path, facts):
+    write_system(tmp_path, facts=facts)
+    with pytest.raises(MeasureError):
         figures("system", tmp_path)
 
 

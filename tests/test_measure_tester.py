@@ -128,7 +128,7 @@ def test_undershoot_step_outside_the_trace_fails():
 
 def write_system(folder, facts):
     time, vout = system_trace(1.1, 1.15)
-    supply = np.where((time >= 46e-6) & (time <= 60e-6), 4.01e-3, 10e-6)
+    supply = np.where((time >= 46e-6) & (time <= 66e-6), 4.01e-3, 10e-6)
     write_wrdata(folder / "system.dat", {
         "time": time, "v(vin)": np.full(time.size, 1.8), "v(vout)": vout,
         "v(tst_out)": vout, "v(obs_en)": np.where(time >= 38e-6, 1.8, 0.0), "isupply": supply,
@@ -139,14 +139,16 @@ def write_system(folder, facts):
 @pytest.mark.parametrize("order", [1, -1])
 def test_system_prints_the_undershoot(tmp_path, order):
     lines = ["window 10e-6 20e-6 reset", "window 30e-6 35e-6 sink10u", "window 40e-6 45e-6 observe10u",
-             "window 62e-6 65e-6 sink4m", "step 45e-6 60e-6", "observe v(obs_en)"]
+             "window 62e-6 65e-6 sink4m", "step 45e-6 60e-6", "observe v(obs_en)", "reading observe10u sink4m"]
     write_system(tmp_path, "\n".join(lines[::order]) + "\n")
     result = figures("system", tmp_path)
     assert result["undershoot_mv"] == pytest.approx(103.0, abs=1e-3)
     assert result["vout_error_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert result["sink_reading_ma"] == pytest.approx(4.0, abs=1e-6)
 
 
 def test_system_with_no_window_before_the_step_fails(tmp_path):
-    write_system(tmp_path, "window 62e-6 65e-6 sink4m\nstep 45e-6 60e-6\nobserve v(obs_en)\n")
+    write_system(tmp_path, "window 62e-6 65e-6 sink4m\nwindow 44e-6 46e-6 idle\nstep 45e-6 60e-6\n"
+                           "observe v(obs_en)\nreading idle sink4m\n")
     with pytest.raises(MeasureError, match="no window ends before"):
         figures("system", tmp_path)
