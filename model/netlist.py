@@ -156,11 +156,17 @@ def find_roles(core):
 
 
 def compensation(core):
-    """Sizes (w, l in um) of the two MIM capacitors between a cascode-side net and vout."""
-    found = [(w, l) for _, a, b, w, l in core.mims if "vout" in (a, b) and {a, b} != {"vout"}]
+    """Sizes (w, l in um) of Cc1 and Cc2, in that order: the MIM capacitors from vout to the
+    nmos and to the pmos output cascode's source."""
+    found = [(a if b == "vout" else b, (w, l)) for _, a, b, w, l in core.mims if "vout" in (a, b) and {a, b} != {"vout"}]
     if len(found) != 2:
         raise NetlistError(f"{CORE} has {len(found)} MIM capacitors on vout, expected Cc1 and Cc2")
-    return found
+    sizes = dict(found)
+    wanted = (core.nets["cc1"], core.nets["cc2"])
+    if len(sizes) != 2 or set(sizes) != set(wanted):
+        raise NetlistError(f"{CORE}: the MIM capacitors on vout go to {sorted(sizes)}, "
+                           f"not to the cascode nodes {wanted[0]} and {wanted[1]}")
+    return [sizes[net] for net in wanted]
 
 
 def booster_capacitor(core):

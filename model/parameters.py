@@ -113,7 +113,7 @@ def fit_parameters(core, table, capacitor, ladder, replica_corner, soft_corner, 
             raise FitError(f"parameter {name} is not finite")
 
     report = {
-        "cc1_pf": cc1 * 1e12, "cc2_pf": cc2 * 1e12, "cout_pf": float(np.interp(VOUT, capacitor["v"], capacitor["c"])) * 1e12,
+        "cc1_pf": cc1 * 1e12, "cc2_pf": cc2 * 1e12, "cc1_cc2_ratio": cc1 / cc2, "cout_pf": float(np.interp(VOUT, capacitor["v"], capacitor["c"])) * 1e12,
         "gate_cap_4ma_pf": float(table["cgate"][reference]) * 1e12,
         "gate_cap_vin_4ma_pf": float(table["cgs"][reference]) * 1e12,
         "drive_cap_pf": table["c_drive"] * 1e12,

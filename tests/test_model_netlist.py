@@ -70,6 +70,26 @@ def test_compensation_and_plate_coupling(core):
     assert netlist.coupling(core, "n13", "vout") == pytest.approx(30e-15)
 
 
+@pytest.mark.parametrize("first", ["X16", "X17"])
+def test_compensation_gives_cc1_then_cc2_whichever_comes_first(cases, first):
+    text = (cases / "model_core.spice").read_text().replace(
+        "X16 n7 vout sky130_fd_pr__cap_mim_m3_1 l=21.55 w=21.55", "X16 n7 vout sky130_fd_pr__cap_mim_m3_1 l=21.55 w=26.95")
+    lines = text.splitlines()
+    cc1 = next(k for k, line in enumerate(lines) if line.startswith("X16 "))
+    cc2 = next(k for k, line in enumerate(lines) if line.startswith("X17 "))
+    if first == "X17":
+        lines[cc1], lines[cc2] = lines[cc2], lines[cc1]
+    core = netlist.read_core("\n".join(lines) + "\n")
+    assert netlist.compensation(core) == [(26.95, 21.55), (21.55, 21.55)]
+
+
+def test_compensation_off_the_cascode_nodes_fails(cases):
+    text = (cases / "model_core.spice").read_text().replace(
+        "X17 n13 vout sky130_fd_pr__cap_mim_m3_1", "X17 n9 vout sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(NetlistError, match="cascode nodes"):
+        netlist.compensation(netlist.read_core(text))
+
+
 def test_node_capacitance_counts_wires_but_not_vout_or_joined_nets(core):
     empty = {name: 0.0 for name in blocks.CAPACITANCES}
     caps = {role: dict(empty) for role in blocks.CAP_ROLES}
