@@ -48,13 +48,15 @@ xm5b3 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * compensation
-* the fast pair's damping falls as 1 / Cc, and the no-load outer margin grows as Cc squared
-* Cc2 at 21.55 um a side gives 0.94 pF, and Cps is its twin; the extraction adds 40 fF between the plates
-* Cc1, 26.95 by 21.55 um in Cc2's height, gives 1.17 pF. At light load the gate moves by (Cc1 + Cc2) / C_gate
-* for each volt of undershoot, so Cc1 carries the extra, which Cps need not follow.
+* Cc1 and Cc2 equal, so the loop zeros stay symmetric as the pass device's gm grows with load.
+* The margins follow Cc1 + Cc2: the fast pair's damping falls as 1 / (Cc1 + Cc2), the no-load
+* outer margin grows with it, and at light load the gate moves by (Cc1 + Cc2) / C_gate for each
+* volt of undershoot. Cps follows Cc2, and at 10 uA the booster lags Cps's current, so each pF on
+* Cc2 costs 1 MHz rejection at light load. 1.0 pF each (22.21 um a side) holds the no-load margin
+* at ff_hot and the 4 mA margin at ss_cold; the extraction adds 40 to 50 fF between the plates.
 * top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
-xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=26.95 l=21.55
-xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=21.55 l=21.55
+xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * pass device, 960 um in 8 um fingers
 * 4 mA at vsd 0.3 V leaves the gate at 0.44 V at ss_cold, which the nmos stack needs;
@@ -88,7 +90,7 @@ xmrc irep vref_int repd vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 a
 * never unbalance the fold.
 
 * Cps, Cc2's twin plus 60 fF for the gate's own capacitance; top plate on the injection node
-xcps bst plate sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xcps bst plate sky130_fd_pr__cap_mim_m3_1 w=22.87 l=22.87
 
 * injection cascode and its twin, lvt on vbcn like the output cascode
 * small, because their gates on vbcn slowed the bias's wake at start-up by up to 2 us

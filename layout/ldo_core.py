@@ -952,14 +952,13 @@ def draw_lowpass_cap(lay, right, top):
 
 # core
 
-CC = 21550          # Cc2 and Cc1's height, capm side
-CC1 = 26950         # Cc1's width, 1.17 pF in Cc2's height
+CC = 22210          # Cc1 and Cc2, capm side, 1.0 pF each
 CAP_GAP = 1700      # pair to each capacitor's capm
 GAP_N = 1800        # sink stack to pair: fold and cc1 in met3, vbcn and fb out in met2
 GAP_P = 4000        # pair to source stack: bias lines out, cc2 to Cc2, tail to the pair's well
 GAP_Q = 2200        # source stack to pass device: drive and gate ports, vref_int and irep
 AXIS = 5000         # amplifier's axis, right of the pass device's centre so that Cps fits below Cc2
-CPS = 22230         # Cps, capm side
+CPS = 22870         # Cps, capm side
 
 
 def box_of(shape):
@@ -1047,7 +1046,7 @@ def draw_core(lay):
     # Cc1 and Cc2 beside the pair, bottom plates on vout up to the pass device's vout bar
     cy1 = (pair_bbox[1] + pair_bbox[3]) // 2 - CC // 2
     caps = {"cc2": mim(lay, pair_bbox[0] - CAP_GAP - CC, cy1, CC, CC),
-            "cc1": mim(lay, pair_bbox[2] + CAP_GAP, cy1, CC1, CC)}
+            "cc1": mim(lay, pair_bbox[2] + CAP_GAP, cy1, CC, CC)}
     vout_y2 = box_of(ps["vout"])[3]
     c2, c1 = caps["cc2"], caps["cc1"]
     lay.rect(M3, c2[0] - 140, c2[3], c2[0] + 1860, vout_y2)

@@ -30,7 +30,7 @@ DESIGN = dict(
     ncascode_w=40.0, ncascode_l=0.35,
     pcascode_w=100.0, pcascode_l=0.35,
     source_w=80.0, source_l=2.0,
-    cc_side=21.55, cc1_width=26.95, cff_side=12.0,
+    cc_side=22.21, cff_side=12.0,
     unit_w=3.2, unit_l=60.5, units_a_half=8,
     clamp_w=0.35, clamp_l=102.0,
     # bias law of ldo_bias: the tail and each cascode branch carry a fixed part
@@ -46,7 +46,7 @@ DESIGN = dict(
     ncascode_bias_w=1.5, ncascode_bias_l=1.0, pcascode_bias_w=8.0, pcascode_bias_l=2.0,
 
     # psrr booster; each side carries two bench (or pref) units plus irep
-    cps_side=22.23,
+    cps_side=22.87,
     boost_cascode_w=5.0, boost_cascode_l=1.0,
     boost_source_w=2.0, boost_source_l=3.5, boost_source_cascode_w=16.0, boost_source_cascode_l=0.5,
     boost_sink_w=2.0, boost_sink_l=6.0, boost_load_w=12.0, boost_load_l=1.0,
@@ -92,8 +92,8 @@ def netlist_checks(d):
         ("ldo_core", "xm3b", "w", d["ncascode_w"]), ("ldo_core", "xm3b", "l", d["ncascode_l"]),
         ("ldo_core", "xm4b", "w", d["pcascode_w"]), ("ldo_core", "xm4b", "l", d["pcascode_l"]),
         ("ldo_core", "xm5b1", "w", d["source_w"] / 4), ("ldo_core", "xm5b1", "l", d["source_l"]),
-        ("ldo_core", "xcc1", "w", d["cc1_width"]), ("ldo_core", "xcc1", "l", d["cc_side"]),
-        ("ldo_core", "xcc2", "w", d["cc_side"]),
+        ("ldo_core", "xcc1", "w", d["cc_side"]), ("ldo_core", "xcc1", "l", d["cc_side"]),
+        ("ldo_core", "xcc2", "w", d["cc_side"]), ("ldo_core", "xcc2", "l", d["cc_side"]),
         ("ldo_ladder", "xcff", "w", d["cff_side"]),
         ("ldo_ladder", "xrt1", "w", d["unit_w"]), ("ldo_ladder", "xrt1", "l", d["unit_l"]),
         ("ldo_ladder", "xrb8", "w", d["unit_w"]), ("ldo_ladder", "xrb8", "l", d["unit_l"]),
@@ -160,11 +160,6 @@ def check_netlist(d=DESIGN, folder=ROOT / "ip"):
 def mim(side, corner):
     c = CORNERS[corner]
     return c["mim"] * (side + c["mim_dw"]) ** 2
-
-
-def mim_rectangle(width, length, corner):
-    c = CORNERS[corner]
-    return c["mim"] * (width + c["mim_dw"]) * (length + c["mim_dw"])
 
 
 def parallel(first, second):
@@ -332,7 +327,6 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
     mq = operating("pfet_01v8_lvt", corner, d["pcascode_bias_l"], b["cascode"] / units, d["pcascode_bias_w"])
 
     cc = mim(d["cc_side"], corner) + plate * d["cc_side"] ** 2
-    cc1 = mim_rectangle(d["cc1_width"], d["cc_side"], corner) + plate * d["cc1_width"] * d["cc_side"]
     junction = JUNCTION * 0.29
     diode_unit = mr["cgg"] / units
     drain_unit = mr["cgd"] / units
@@ -344,7 +338,7 @@ def circuit(corner, load, cout, cc2=True, wiring=True, d=DESIGN):
         gmp=d["pass_units"] * b["point"].pass_gm, gdsp=d["pass_units"] * b["point"].pass_gds, vsg=b["point"].vsg,
         c1=mp["cgg"] - mp["cgd"] + gate_wire, c_gate_vin=mp["cgg"] - mp["cgd"], c_gate=gate_wire,
         cgd=mp["cgd"], c_drain=d["pass_units"] * (JUNCTION * d["pass_ad"] + SIDEWALL * d["pass_pd"]),
-        cc1=cc1, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
+        cc1=cc, cc2=cc if cc2 else 0.0, cff=mim(d["cff_side"], corner),
         c_fold=m1["cgd"] + m2["cgd"] + junction * d["sink_w"],
         c_pair_drain=junction * d["pair_w"],
         c_mirror=2 * m2["cgg"], c_ncascode_gate_drain=m3["cgd"],
