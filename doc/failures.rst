@@ -368,3 +368,50 @@ Bias loop under mismatch
 Lowering the sources' floor to 0.45 uA, so that the sources and the tail follow one law, cut the seeds in which the bias loop alone is regenerative only from 22 to 17 at tt and ss_cold, took the undershoot at ff_hot to 157.9 mV and the no-load margin there to 41.8 degrees (extracted core), and was reverted.
 The bench that breaks the bias loop at irep finds the spread mostly in the booster's fixed units, whose mismatch does not follow the tail's law while the pair's rebalancing does.
 Units of nine times the area removed every regenerative seed at tt and ff_hot in a schematic trial, but larger booster units cost no-load margin (booster's fixed current, above), so the booster's units were left at the bias mirrors' size, and the runs through dropout and release show that the regulator does not latch.
+
+Cc1 drawn larger than Cc2
+-------------------------
+
+The compensation calls for Cc1 and an equal Cc2.
+Cc1 had been widened alone, to 1.17 pF (a 26.95 by 21.55 um MIM), for the design's own targets of undershoot and no-load margin at ff_hot, while Cc2 stayed at 0.94 pF as Cps's twin, so Cc1 / Cc2 came out at 1.25 as drawn and extracted.
+No row compared the two, and the model bench read the two MIM capacitors on vout in the order in which the extracted netlist lists them, Cc2 first, so the model had carried Cc1's size as Cc2 and Cc2's as Cc1 (0.99 and 1.22 pF at tt) while its undershoot still agreed with the transistors' within 0.7%; its test core had two equal capacitors.
+The row cc_equal now holds Cc1 / Cc2 from the model bench, each MIM with its extracted plate-edge coupling to vout, within 0.95 to 1.05, and the model takes Cc1 as the capacitor on the nmos cascode's source, with tests that list two unequal capacitors in both orders.
+
+The loop's margins follow Cc1 + Cc2, while Cps grows with Cc2 and the booster lags its current at 10 uA, so each choice of equal capacitors trades the rejection at 10 uA against the no-load margin at ff_hot and the undershoot.
+Equal capacitors were run on the schematic core, with Cps at Cc2 plus 60 fF (``signoff sim signoff/bidlo.toml BENCH --corner C --schematic``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Cc1 and Cc2 (pF)
+     - PSRR at 1 MHz, 10 uA, ss_cold (dB)
+     - phase margin, no load, ff_hot, observe closed (deg)
+     - undershoot at ff_hot (mV)
+   * - 1.17 and 0.94, as drawn before
+     - 14.82
+     - 50.54
+     - 120.7
+   * - 0.94 each
+     - 14.07
+     - 47.04
+     - 131.1
+   * - 1.0 each
+     - 13.70
+     - 48.94
+     - 126.3
+   * - 1.03 each
+     - 13.54
+     - 49.74
+     - 124.3
+   * - 1.05 each
+     - 13.38
+     - 50.62
+     - 122.3
+
+1.05 pF each kept the margins as they were but took 1.4 dB from the rejection at 10 uA, near a tenth of that row's figure, and 0.94 pF each lost 3.5 degrees at ff_hot with no load.
+1.0 pF each (22.21 um squares, Cps 22.87 um) was kept and drawn.
+On the extracted core (``make check``) Cc1 / Cc2 is 1.000, the phase margin is 48.4 degrees at worst (ff_hot, no load; it was 47.6 at ss_cold and 4 mA), the undershoot 112.4, 98.1 and 133.8 mV (tt, ss_cold, ff_hot; it was 107.2, 93.6 and 128.4), and the rejection at 1 MHz and 10 uA 13.5, 12.85 and 14.0 dB (it was 14.5, 13.9 and 14.9).
+
+In two of the schematic runs above, the psrr bench's power-up operating point at ss_cold and 4 mA came out false (vout at 2.28 V with 1.05 pF each; fb at 1.2 MV with the booster off and 1.0 pF each), and the bench refused the run.
+The deck of the second, run again alone in its folder and in a copy, gave the right operating point (vout 1.199 V) each time, and the cause was not found; the first was not run again.

@@ -156,17 +156,17 @@ def find_roles(core):
 
 
 def compensation(core):
-    """Sizes (w, l in um) of Cc1 and Cc2, in that order: the MIM capacitors from vout to the
-    nmos and to the pmos output cascode's source."""
+    """Sizes (w, l in um) of Cc1 and Cc2, in that order, of the two MIM capacitors on vout:
+    Cc1 is the one from the nmos output cascode's source, Cc2 the other, which the model
+    places on the pmos output cascode's source wherever the netlist draws it."""
     found = [(a if b == "vout" else b, (w, l)) for _, a, b, w, l in core.mims if "vout" in (a, b) and {a, b} != {"vout"}]
     if len(found) != 2:
         raise NetlistError(f"{CORE} has {len(found)} MIM capacitors on vout, expected Cc1 and Cc2")
-    sizes = dict(found)
-    wanted = (core.nets["cc1"], core.nets["cc2"])
-    if len(sizes) != 2 or set(sizes) != set(wanted):
-        raise NetlistError(f"{CORE}: the MIM capacitors on vout go to {sorted(sizes)}, "
-                           f"not to the cascode nodes {wanted[0]} and {wanted[1]}")
-    return [sizes[net] for net in wanted]
+    on_cc1 = [size for net, size in found if net == core.nets["cc1"]]
+    if len(on_cc1) != 1:
+        raise NetlistError(f"{CORE}: {len(on_cc1)} of the MIM capacitors on vout reach the nmos cascode's "
+                           f"source {core.nets['cc1']}, expected Cc1 alone")
+    return [on_cc1[0], next(size for net, size in found if net != core.nets["cc1"])]
 
 
 def booster_capacitor(core):

@@ -83,11 +83,17 @@ def test_compensation_gives_cc1_then_cc2_whichever_comes_first(cases, first):
     assert netlist.compensation(core) == [(26.95, 21.55), (21.55, 21.55)]
 
 
-def test_compensation_off_the_cascode_nodes_fails(cases):
+def test_compensation_without_a_capacitor_on_cc1_fails(cases):
     text = (cases / "model_core.spice").read_text().replace(
-        "X17 n13 vout sky130_fd_pr__cap_mim_m3_1", "X17 n9 vout sky130_fd_pr__cap_mim_m3_1")
-    with pytest.raises(NetlistError, match="cascode nodes"):
+        "X16 n7 vout sky130_fd_pr__cap_mim_m3_1", "X16 n9 vout sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(NetlistError):
         netlist.compensation(netlist.read_core(text))
+
+
+def test_compensation_keeps_cc2_drawn_elsewhere_as_cc2(cases):
+    text = (cases / "model_core.spice").read_text().replace(
+        "X17 n13 vout sky130_fd_pr__cap_mim_m3_1 l=21.55 w=21.55", "X17 n9 vout sky130_fd_pr__cap_mim_m3_1 l=21.55 w=24")
+    assert netlist.compensation(netlist.read_core(text)) == [(21.55, 21.55), (24.0, 21.55)]
 
 
 def test_node_capacitance_counts_wires_but_not_vout_or_joined_nets(core):
