@@ -3,7 +3,7 @@ Bidlo datasheet
 
 Bidlo is a capacitor-less low-dropout regulator for a remotely powered cortical implant, delivered as a hard macro on SKY130.
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V at 0 to 70 C, with a 100 pF output capacitor inside the macro and none outside.
-A folded-cascode error amplifier drives a 960 um PMOS pass device, and the loop uses symmetric single-ended cascode compensation: Cc1 on the amplifier's NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
+A folded-cascode error amplifier drives a 960 um PMOS pass device, and the loop uses symmetric single-ended cascode compensation: Cc1 on the amplifier's NMOS cascode node and an equal Cc2 on its PMOS cascode node (1.0 pF each), as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
 The amplifier's bias follows the load through a 1:800 replica of the pass device, so the loop is slow at no load and fast at full load, and the quiescent current stays near 20 uA.
 A soft start filters the reference while the output comes up, with a raised amplifier tail for a faster start-up, and 22 to 35 us after the supply starts it hands the reference to the amplifier directly, so that the loop alone sets the settling after a load step.
 A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the gate follows the supply and the output holds still at the inductive link's 1 MHz carrier and through the link's supply steps.
@@ -63,9 +63,9 @@ PSRR booster
 ------------
 
 Cc2 sits between vout and the PMOS cascode's source, which follows vin through the cascode's bias, so a supply edge draws Cc2 dvin/dt out of the amplifier's output branch and pulls the pass gate against the supply.
-The booster injects a twin of that current from vin through Cps (1.0 pF, Cc2 plus 60 fF) into the source of an nfet_01v8_lvt cascode of its own, whose drain is the pass gate, so the loop never sees Cps.
+The booster injects a twin of that current from vin through Cps (1.1 pF, Cc2 plus 60 fF) into the source of an nfet_01v8_lvt cascode of its own, whose drain is the pass gate, so the loop never sees Cps.
 The booster's branch carries a fixed 0.5 uA, which carries a 1 us supply edge at no load, and a part equal to the replica current, which speeds its injection node as the load grows, so its rejection adapts to the load continuously and needs no comparator.
-An equal branch without Cps stands on the amplifier's fold side and keeps the fold balanced, and the booster and its twin add 0.96 uA to the quiescent current (19.25 uA at tt, CI).
+An equal branch without Cps stands on the amplifier's fold side and keeps the fold balanced, and the quiescent current with the booster and its twin is 19.78 uA at tt (CI).
 With boost_off high, Cps's plate moves from vin to a copy of vin low-passed at 32 kHz, which has the same DC level, so switching the booster moves no charge onto the pass gate.
 
 Test word

@@ -14,7 +14,7 @@ The runs are named as follows.
 "Loop" is ``make loop`` (``sizing/loop.py``) on this revision.
 "Smallstep" is ``make smallstep`` on the schematic netlists of this revision.
 "Review", "sinkstep", "mismatch" and "crossings" are the make targets of those names, run once outside CI on the schematic netlists of the revision before the core was drawn (before R21 to R23), unless the row says otherwise.
-The rows R22 to R34 give this revision's runs: CI with the soft start's hand-over, the start-up floor, Cc1 at 1.17 pF, 1 uA of booster source current a side and a 7.75 uA bleed, and make crossings, make latch, make stability-mismatch and the fb count of make bias-loop on the extracted core of the same revision.
+The rows R22 to R35 give the runs of the revision with the soft start's hand-over, the start-up floor, Cc1 at 1.17 pF and Cc2 at 0.94 pF, 1 uA of booster source current a side and a 7.75 uA bleed (CI, make crossings, make latch, make stability-mismatch and the fb count of make bias-loop, on the extracted core), unless the row says otherwise. R29 and R36 give the runs of this revision, with Cc1 and Cc2 at 1.0 pF each, whose CI figures the README gives.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ The rows R22 to R34 give this revision's runs: CI with the soft start's hand-ove
    * - R29
      - Undershoot 144.8 mV at ff_hot and 147.4 mV at ff, 70 C and 1.5 V, and 45.75 degrees at ff_hot with no load, against design targets of 135 mV and 50 degrees.
      - minor
-     - Cc1 at 1.17 pF (a 26.95 by 21.55 um MIM), Cc2 left as Cps's twin; the booster's fixed sources at 1 uA a side, so that a load edge no longer cuts off the pmos cascode at no load; the bleed at 7.75 uA; and the start-up floor of R22 for the slower start-up. The design failures give the attempts.
+     - Cc1 and Cc2 at 1.0 pF each (R36); the booster's fixed sources at 1 uA a side, so that a load edge no longer cuts off the pmos cascode at no load; the bleed at 7.75 uA; and the start-up floor of R22 for the slower start-up. The design failures give the attempts.
      - CI: undershoot 107.2, 93.6 and 128.4 mV, phase margin 52.1, 47.6 and 50.0 degrees (worst, and 50.0 degrees at ff_hot with no load), quiescent current 19.78 uA. Crossings: make crossings on this revision met every row; undershoot 92.2 to 130.3 mV, phase margin 47.3 degrees at worst, start-up 11.2 to 13.8 us, settle_fine_us 1.30 to 1.82 us; the 20 uA stretch row is missed at ff_hot_1v5 and fs (20.29 and 21.05 uA).
    * - R30
      - A Cps from vin to cc2 carries no current, because cc2 follows vin, and a Cps on cc1 halves the nmos cascode node's pole and spoils the fast pair's damping.
@@ -201,6 +201,11 @@ The rows R22 to R34 give this revision's runs: CI with the soft start's hand-ove
      - major
      - Limit set for the reading: 3.67 to 4.82 mA.
      - System bench, core extracted: 4.31, 3.98, 4.52 mA (tt, ss_cold, ff_hot).
+   * - R36
+     - Cc1 drawn at 1.25 times Cc2, against the equal capacitors of the compensation; no row compared them.
+     - minor
+     - Both 1.0 pF; row cc_equal on the extracted ratio.
+     - CI: ratio 1.000, worst phase margin 48.4 degrees.
 
 Crossings
 ---------

@@ -115,8 +115,8 @@ The output limits allow for the observe path's error, which is under 0.001 mV at
      - 2 mV, from the output's largest shift between tt and another corner at 1.5 to 1.95 V (1.4 mV)
    * - undershoot of each step up, step 5
      - <= 150 mV
-     - <= 126 mV
-     - the tester's step reads 23.5 mV more undershoot at ff_hot than at tt
+     - <= 124 mV
+     - the tester's step reads 25.1 mV more undershoot at ff_hot than at tt
    * - sink current at 4 mA, step 6: the vin current at 4 mA less that at 10 uA
      - 3.2 to 4.8 mA, the sink's own current
      - 3.67 to 4.82 mA

@@ -56,9 +56,9 @@ xn7a vtail ibias nt1 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.66
 xn7b nt1 ibias nt2 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
 xn7c nt2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
 * start-up floor, two more floor units while the soft start is armed
-* The output slews at the idle tail over Cc1 + Cc2, which took start-up at ss_cold and
-* 1.5 V to 19.5 us with Cc1 at 1.17 pF. The extra floor holds until the soft start's
-* timer trips, 22 us or more after the supply starts.
+* The output slews at the idle tail over Cc1 + Cc2, which is slowest at ss_cold and
+* 1.5 V. The extra floor holds until the soft start's timer trips, 22 us or more after
+* the supply starts.
 xn7s vtail ibias ns1 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
 xn7u ns1 ibias ns2 vss sky130_fd_pr__nfet_01v8 w=2.3 l=6 nf=1 ad=0.667 as=0.667 pd=4.88 ps=4.88
 xn7w ns2 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -50,7 +50,13 @@ def read_parameters(path):
     return parameters
 
 
-def deck(osdi, parameters, supply, load, stop, step, name, booster=True):
+# power-up steps of the model's transient operating point, tried in turn: on the same model card
+# one step size can fail where another converges (300 ns failed at tt, 1.9 V and 10 uA, 1 us at
+# ss_cold, 1.55 V and 10 uA)
+POWER_STEPS = ("300n", "100n", "1u")
+
+
+def deck(osdi, parameters, supply, load, stop, step, name, booster=True, power_step=POWER_STEPS[0]):
     card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return "\n".join([
         f"bidlo model record {name}", ".control", f"pre_osdi {osdi}", ".endc",
@@ -59,18 +65,26 @@ def deck(osdi, parameters, supply, load, stop, step, name, booster=True):
         # is taken with the booster on
         "vboost boost_off 0 dc 0" if booster else "vboost boost_off 0 pwl 0 0 10u 0 10.1u 2",
         "nldo vin 0 vout vref boost_off ldo", f".model ldo ldo_model {card}",
-        ".control", "set num_threads=1", "optran 0 0 0 1u 100u 0", f"tran {step} {stop} 0 {step}",
+        ".control", "set num_threads=1", f"optran 0 0 0 {power_step} 100u 0", f"tran {step} {stop} 0 {step}",
         "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat v(vin) v(vout)", ".endc", ".end", "",
     ])
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, make_deck):
+    """Runs the deck that make_deck(power_step) gives, with the first power-up step of POWER_STEPS
+    whose run succeeds, and returns its time and vout."""
     path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
-        raise RecordError(f"{name}: ngspice failed (see {folder / name}.log)")
+    logs = []
+    for power_step in POWER_STEPS:
+        path.write_text(make_deck(power_step))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        logs.append(f"* power-up step {power_step}\n" + done.stdout + done.stderr)
+        (folder / f"{name}.log").write_text("\n".join(logs))
+        if done.returncode == 0 and "error" not in (done.stdout + done.stderr).lower():
+            break
+    else:
+        raise RecordError(f"{name}: ngspice failed with every power-up step of {', '.join(POWER_STEPS)} "
+                          f"(see {folder / name}.log)")
     try:
         trace = read_wrdata(folder / f"{name}.dat")
     except MeasureError as error:
@@ -81,7 +95,8 @@ def simulate(folder, name, text):
 def undershoot(folder, osdi, parameters, vdd, edge, step_size, name):
     start = 20e-6
     load = f"pwl 0 10u {start} 10u {start + edge} {step_size} {start + edge + 20e-6} {step_size}"
-    time, vout = simulate(folder, name, deck(osdi, parameters, vdd, load, start + edge + 20e-6, "5n", name))
+    time, vout = simulate(folder, name, lambda power: deck(osdi, parameters, vdd, load, start + edge + 20e-6, "5n",
+                                                          name, power_step=power))
     return step_undershoot(time, vout, start) * 1e3
 
 
@@ -97,8 +112,8 @@ def ripple(folder, osdi, parameters, supply, frequency, load, booster, name):
     cycles = 40
     stop = 30e-6 + cycles / frequency
     source = f"dc {supply} sin({supply} {RIPPLE_V / 2} {frequency:g} 30u)"
-    time, vout = simulate(folder, name, deck(osdi, parameters, source, f"dc {load}", stop,
-                                              f"{1 / frequency / 40:.4g}", name, booster))
+    time, vout = simulate(folder, name, lambda power: deck(osdi, parameters, source, f"dc {load}", stop,
+                                                          f"{1 / frequency / 40:.4g}", name, booster, power))
     return peak_to_peak(time, vout, stop - 20 / frequency) * 1e3
 
 

@@ -1,6 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
+from model import records
 from model.records import RecordError, peak_to_peak, read_parameters, step_undershoot
 
 
@@ -34,3 +37,35 @@ def test_parameters_file_read_and_garbage_refused(tmp_path):
         read_parameters(bad)
     with pytest.raises(OSError):
         read_parameters(tmp_path / "missing.txt")
+
+
+def stub_ngspice(folder, fails_with):
+    """An ngspice on PATH that fails for decks whose power-up step is in fails_with, and else
+    writes a two-column trace with vout at 1.2 V."""
+    stub = folder / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\n"
+                    f"for step in {' '.join(fails_with) or 'none'}; do\n"
+                    "  grep -q \"optran 0 0 0 $step \" \"$2\" && { echo 'Error: Transient op failed'; exit 1; }\n"
+                    "done\n"
+                    "printf ' time v(vout)\\n 0 1.2\\n 1e-06 1.2\\n' > run.dat\n")
+    stub.chmod(0o755)
+    return stub.parent
+
+
+def make_deck(step):
+    return f"title\n.control\noptran 0 0 0 {step} 100u 0\nwrdata run.dat v(vout)\n.endc\n"
+
+
+@pytest.mark.parametrize("fails_with, used", [((), "300n"), (("300n",), "100n"), (("300n", "100n"), "1u")])
+def test_simulate_takes_the_first_power_up_step_that_runs(tmp_path, monkeypatch, fails_with, used):
+    monkeypatch.setenv("PATH", f"{stub_ngspice(tmp_path, fails_with)}:{os.environ['PATH']}")
+    time, vout = records.simulate(tmp_path, "run", make_deck)
+    assert list(vout) == [1.2, 1.2]
+    assert f"optran 0 0 0 {used} 100u 0" in (tmp_path / "run.sp").read_text()
+
+
+def test_simulate_fails_when_no_power_up_step_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{stub_ngspice(tmp_path, records.POWER_STEPS)}:{os.environ['PATH']}")
+    with pytest.raises(RecordError, match="every power-up step"):
+        records.simulate(tmp_path, "run", make_deck)

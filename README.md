@@ -2,7 +2,7 @@
 
 Bidlo is a capacitor-less low-dropout regulator, a hard macro on SKY130 for a remotely powered cortical implant.
 It regulates 1.2 V at 0 to 4 mA from a rectified supply of 1.5 to 1.95 V, at 0 to 70 C, with no external capacitor.
-The loop uses symmetric single-ended cascode compensation: the folded-cascode error amplifier carries Cc1 on its NMOS cascode node and an equal Cc2 on its PMOS cascode node, as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
+The loop uses symmetric single-ended cascode compensation: the folded-cascode error amplifier carries Cc1 on its NMOS cascode node and an equal Cc2 on its PMOS cascode node (1.0 pF each), as in "A fully on-chip LDO voltage regulator with 37 dB PSRR at 1 MHz for remotely powered biomedical implants" (Majidzadeh et al., Section 2.1).
 The amplifier's tail and cascode currents follow the load through a 1:800 replica of the pass device, so the loop is slow and stable at no load and fast at 4 mA, and the fast loop through Cc1, Cc2 and the pass gate stays damped at every load.
 A soft start filters the reference while the output comes up and then hands it to the amplifier directly, so that the loop alone sets the settling after a load step.
 A PSRR booster returns the current that Cc2 draws from a moving supply to the pass gate through a cascode of its own, so the output holds still at the inductive link's 1 MHz carrier and through its supply steps, and a pin, boost_off, switches it off.
@@ -54,50 +54,51 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 |---|---|---|---|---|
 | Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.2000 |
 | Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.206 | 1.205 | 1.207 |
-| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.180 | 1.178 | 1.184 |
-| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.217 | 1.216 | 1.218 |
+| Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.187 | 1.186 | 1.190 |
+| Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.223 | 1.223 | 1.223 |
 | Quiescent current, no load, 1.8 V | <= 30 uA (stretch 20) | 19.78 | | |
-| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 52.1 | 47.6 | 50.0 |
-| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 55.7 | 50.2 | 55.1 |
-| Phase margin with the booster off, 0, 10 uA and 4 mA (project row) | >= 45 deg | 52.1 | 47.6 | 50.0 |
-| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 107.2 | 93.6 | 128.4 |
-| Settling to 3 mV | <= 4 us | 1.31 | 1.38 | 1.18 |
+| Phase margin, 0, 10 uA and 4 mA, observe open and closed | >= 45 deg | 53.4 | 49.1 | 48.4 |
+| Phase margin, 100 uA, 400 uA and 1 mA (project row) | >= 45 deg | 56.8 | 51.6 | 53.9 |
+| Phase margin with the booster off, 0, 10 uA and 4 mA (project row) | >= 45 deg | 53.4 | 49.0 | 48.4 |
+| Undershoot, 10 uA to 4 mA in 1 us | <= 150 mV | 112.4 | 98.1 | 133.8 |
+| Settling to 3 mV | <= 4 us | 1.31 | 1.39 | 1.19 |
 | Settling to 1.2 mV (project row; goal 1.6 us) | <= 3 us | 1.55 | 1.67 | 1.38 |
-| Overshoot on release | <= 150 mV | 40.8 | 38.1 | 45.1 |
-| PSRR at 1 kHz, 4 mA | >= 46 dB | 51.3 | 47.8 | 51.1 |
-| PSRR at 100 kHz, 4 mA | >= 26 dB | 51.5 | 47.2 | 51.4 |
-| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 48.8 | 34.7 | 50.5 |
-| PSRR at 1 MHz, 1 mA and 4 mA (project row) | >= 30 dB | 37.4 | 34.6 | 39.7 |
-| PSRR at 1 MHz, 10 uA (project row, pending) | >= 20 dB | 14.5 | 13.9 | 14.9 |
-| PSRR at 1 MHz, booster on less off, 10 uA to 4 mA (project row) | >= 6 dB | 8.8 | 8.4 | 8.9 |
-| Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 30.8 | 33.3 | 28.9 |
+| Overshoot on release | <= 150 mV | 41.4 | 38.8 | 45.9 |
+| PSRR at 1 kHz, 4 mA | >= 46 dB | 50.6 | 47.7 | 51.1 |
+| PSRR at 100 kHz, 4 mA | >= 26 dB | 50.8 | 47.0 | 51.3 |
+| PSRR at 1 MHz, 4 mA (stretch) | >= 20 dB | 49.2 | 34.5 | 50.5 |
+| PSRR at 1 MHz, 1 mA and 4 mA (project row) | >= 30 dB | 37.1 | 34.2 | 39.6 |
+| PSRR at 1 MHz, 10 uA (project row, pending) | >= 20 dB | 13.5 | 12.9 | 14.0 |
+| PSRR at 1 MHz, booster on less off, 10 uA to 4 mA (project row) | >= 6 dB | 8.5 | 8.1 | 8.6 |
+| Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 34.0 | 37.6 | 31.2 |
 | Load ramp and boost_off toggles, from 1.2 V (project row) | <= 50 mV | 5.2 | 2.3 | 7.4 |
-| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 12.0 | 13.3 | 11.4 |
+| Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 11.9 | 13.2 | 11.4 |
 | Start-up peak | <= 1.3 V | 1.212 | 1.210 | 1.219 |
 | Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
 | Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.79 | 0.84 | 0.78 |
 | Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.12 | 0.14 | 0.12 |
 | Observed output error, 10 pF tester load | <= 3 mV | < 0.1 | < 0.1 | < 0.1 |
-| Whole macro under the tester's sequence | <= 30 mV | 5.2 | 7.4 | 8.2 |
-| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 99.6 | 81.3 | 123.7 |
+| Whole macro under the tester's sequence | <= 30 mV | 5.2 | 7.6 | 8.3 |
+| Undershoot of the tester's 10 uA to 4 mA step (project row) | <= 150 mV | 104.3 | 84.4 | 129.4 |
+| Cc1 over Cc2, as drawn and extracted (project row) | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
-The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 47.6 degrees, ss_cold, 4 mA), and its layout fault fails LVS.
+The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 48.4 degrees, ff_hot, no load), and its layout fault fails LVS.
 The stretch row on the quiescent current is met at the three corners, with 0.22 uA to spare, and missed at two crossings (20.29 uA at ff_hot_1v5, 21.05 uA at fs); the stretch row on PSRR at 1 MHz is met.
 The soft start hands vref_int to the reference 22 to 35 us after the supply starts, so the settling to 1.2 mV takes 1.4 to 1.7 us where it took 4.7 to 6.1 us; the published regulator's 1.6 us is a goal, missed at ss_cold.
 Until the hand-over two more tail floor units speed the start-up, which now settles within 13.3 us.
-The booster adds 8.4 to 27 dB of rejection at 1 MHz.
-Its rejection at 10 uA misses the project's 20 dB (best 13.9 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 34.7 dB at ss_cold).
-The Verilog-A model's undershoot lies within 0.7, 6.0 and 4.5% of the extracted transistors' (tt, ss_cold, ff_hot, CI on this revision).
+The booster adds 8.1 to 21.7 dB of rejection at 1 MHz.
+Its rejection at 10 uA misses the project's 20 dB (12.85 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 34.5 dB at ss_cold).
+The Verilog-A model's undershoot lies within 1.9, 6.7 and 6.2% of the extracted transistors' (tt, ss_cold, ff_hot, CI on this revision).
 The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
-The thinnest margins are the phase margin at ss_cold and 4 mA (2.6 degrees), PSRR at 1 kHz at ss_cold (1.8 dB), the output under mismatch at ss_cold (8 mV) and the 50 degree target at ff_hot with no load, met by 0.002 degrees with the booster on and missed by 0.02 degrees with it off.
+The thinnest margins are the phase margin at ff_hot with no load (3.4 degrees) and at ss_cold and 4 mA (4.1 degrees), PSRR at 1 kHz at ss_cold (1.7 dB) and the highest output under mismatch at ss_cold (6.6 mV).
 The design targets of the plan are missed in places: the phase margin target of 55 degrees, the undershoot target of 100 mV at ff_hot and tt, and the damping of 0.5, which sizing/loop.py puts at 0.45 at ss_cold and 4 mA.
 Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 46.8 degrees and no case is below 45, but in one seed at 10 uA the loop broken at fb starts at -179.5 degrees, where the replica bias loop alone is regenerative; that item stays on the pending list. `make latch` shows that no seed latches through dropout and a fast release.
 The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
 The design review table in doc/ gives the runs outside CI with their figures, and the design failures beside it record what failed on the way and why.
 
-![The drawn core, 80 um by 118.5 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), the sink stack, the booster's branch and Cps on the left and its low-pass at the bottom](doc/layout_core.png)
+![The drawn core, 80 um by 119.1 um: the pass device across the top, the source stack, the input pair between Cc2 (left) and Cc1 (right), the sink stack, the booster's branch and Cps on the left and its low-pass at the bottom](doc/layout_core.png)
 
 ![vout after a 200 uA step at 4 mA, schematic, from make smallstep](doc/ring_4ma.png)
 
