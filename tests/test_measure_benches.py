@@ -425,29 +425,28 @@ def test_system_reading_with_its_windows_swapped_fails(tmp_path):
         figures("system", tmp_path)
 
 
-@pytest.mark.parametrize("facts", [
-    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
-    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle load\n",
-    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle\n",
-    "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle idle\n",
-])
-def test_system_bad_reading_fails(tmp_path, facts):
-    write_system(tmp_path, facts=facts)
-    with pytest.raises(MeasureError):
-        figures("system", tmp_path)
+GOOD_WINDOWS = "window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 load4m\n"
+GOOD_READING = "reading idle load4m\n"
 
 
-@pytest.mark.parametrize("facts", [
-    "window 10e-6 20e-6 idle\nstep 30e-6 60e-6\n",
-    "window 10e-6 20e-6 idle\nobserve v(obs_en)\n",
-    "step 30e-6 60e-6\nobserve v(obs_en)\n",
-    "window 20e-6 10e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
-    "window 10e-6 20e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\nsettle 1\n",
-    "window 10e-6 later idle\nstep 30e-6 60e-6\nobserve v(obs_en)\n",
+@pytest.mark.parametrize("facts, match", [
+    (GOOD_WINDOWS + "step 30e-6 60e-6\n" + GOOD_READING, "observe"),
+    (GOOD_WINDOWS + "observe v(obs_en)\n" + GOOD_READING, "step line"),
+    ("step 30e-6 60e-6\nobserve v(obs_en)\n", "no window"),
+    ("window 20e-6 10e-6 idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\n" + GOOD_READING,
+     "ends before"),
+    (GOOD_WINDOWS + "step 30e-6 60e-6\nobserve v(obs_en)\n" + GOOD_READING + "settle 1\n", "unknown line"),
+    ("window 10e-6 later idle\nwindow 40e-6 50e-6 load4m\nstep 30e-6 60e-6\nobserve v(obs_en)\n" + GOOD_READING,
+     "unreadable time"),
+    (GOOD_WINDOWS + "step 30e-6 60e-6\nobserve v(obs_en)\n", "reading line"),
+    (GOOD_WINDOWS + "step 30e-6 60e-6\nobserve v(obs_en)\nreading idle load\n", "no window 'load'"),
+    (GOOD_WINDOWS + "step 30e-6 60e-6\nobserve v(obs_en)\nreading idle\n", "needs 2 fields"),
+    ("window 10e-6 20e-6 idle\nwindow 40e-6 50e-6 idle\nstep 30e-6 60e-6\nobserve v(obs_en)\nreading idle idle\n",
+     "named twice"),
 ])
-def test_system_bad_facts_fail(tmp_path, facts):
+def test_system_bad_facts_fail(tmp_path, facts, match):
     write_system(tmp_path, facts=facts)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match=match):
         figures("system", tmp_path)
 
 
