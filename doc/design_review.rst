@@ -170,7 +170,7 @@ The rows R22 to R35 give the runs of the revision with the soft start's hand-ove
      - Undershoot 144.8 mV at ff_hot and 147.4 mV at ff, 70 C and 1.5 V, and 45.75 degrees at ff_hot with no load, against design targets of 135 mV and 50 degrees.
      - minor
      - Cc1 and Cc2 at 1.0 pF each (R36); the booster's fixed sources at 1 uA a side, so that a load edge no longer cuts off the pmos cascode at no load; the bleed at 7.75 uA; and the start-up floor of R22 for the slower start-up. The design failures give the attempts.
-     - CI: undershoot 107.2, 93.6 and 128.4 mV, phase margin 52.1, 47.6 and 50.0 degrees (worst, and 50.0 degrees at ff_hot with no load), quiescent current 19.78 uA. Crossings: make crossings on this revision met every row; undershoot 92.2 to 130.3 mV, phase margin 47.3 degrees at worst, start-up 11.2 to 13.8 us, settle_fine_us 1.30 to 1.82 us; the 20 uA stretch row is missed at ff_hot_1v5 and fs (20.29 and 21.05 uA).
+     - CI: undershoot 112.4, 98.1 and 133.8 mV, phase margin 53.4, 49.1 and 48.4 degrees (worst; the 50 degree target at ff_hot with no load is missed by 1.6 degrees), quiescent current 19.78 uA. Crossings: every row met; undershoot 96.3 to 136.2 mV (the 135 mV target missed at ff_hot_1v5), phase margin 48.8 degrees at worst, start-up 11.0 to 13.9 us, settle_fine_us 1.30 to 1.83 us; the 20 uA stretch row is missed at four crossings (20.19 to 21.05 uA).
    * - R30
      - A Cps from vin to cc2 carries no current, because cc2 follows vin, and a Cps on cc1 halves the nmos cascode node's pole and spoils the fast pair's damping.
      - critical
@@ -211,8 +211,8 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench once at the crossings of the specification's ranges, configured in review/crossings.toml: ss at 0 C and 1.95 V, ff at 70 C and 1.5 V, ss at 0 C and 1.5 V with resistors and capacitors low, ff at 70 C and 1.95 V with them high, and sf and fs at 1.8 V and 27 C.
-On this revision, with the core extracted and the load step added, every row was met there and every run printed its figures; only the 20 uA stretch row was missed, at ff_hot_1v5 and fs.
-The worst phase margin was 47.3 degrees at the locked loads and 50.0 degrees at the loads between them, the output stayed within 1.1990 to 1.2075 V (1.1781 to 1.2184 V over 30 seeds), start-up settled in 11.2 to 13.8 us with a peak of 1.2193 V at most, the undershoot was 92.2 to 130.3 mV, the settling to 1.2 mV 1.30 to 1.82 us, the sink gave 3.85 to 4.29 mA with edges of 0.74 to 0.89 us, and the quiescent current was 18.73 to 21.05 uA.
+On this revision, with Cc1 and Cc2 at 1.0 pF each, the core extracted and the load step added, every row was met there and every run printed its figures; only the 20 uA stretch row was missed, at ff_hot_rc_high, ss_cold_rc_low, ff_hot_1v5 and fs (20.19, 20.27, 20.29 and 21.05 uA).
+The worst phase margin was 48.8 degrees at the locked loads and 51.3 degrees at the loads between them, the output stayed within 1.1990 to 1.2075 V (1.1859 to 1.2250 V over 30 seeds), start-up settled in 11.0 to 13.9 us with a peak of 1.2211 V at most, the undershoot was 96.3 to 136.2 mV (the plan's 135 mV target missed at ff_hot_1v5), the settling to 1.2 mV 1.30 to 1.83 us, the sink gave 3.85 to 4.29 mA with edges of 0.74 to 0.89 us, and the quiescent current was 18.73 to 21.05 uA.
 
 The drawn core
 --------------

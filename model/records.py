@@ -51,9 +51,10 @@ def read_parameters(path):
 
 
 # power-up steps of the model's transient operating point, tried in turn: on the same model card
-# one step size can fail where another converges (300 ns failed at tt, 1.9 V and 10 uA, 1 us at
-# ss_cold, 1.55 V and 10 uA)
-POWER_STEPS = ("300n", "100n", "1u")
+# one step size can fail where another converges. 1 us failed at ss_cold, 1.55 V and 10 uA, where
+# 300 ns ran; 300 ns failed at tt, 1.9 V and 10 uA, where 1 us ran, and 100 to 500 ns there ran on
+# without end at 13.56 MHz, so the shorter step comes last.
+POWER_STEPS = ("300n", "1u", "100n")
 
 
 def deck(osdi, parameters, supply, load, stop, step, name, booster=True, power_step=POWER_STEPS[0]):

@@ -57,7 +57,7 @@ def make_deck(step):
     return f"title\n.control\noptran 0 0 0 {step} 100u 0\nwrdata run.dat v(vout)\n.endc\n"
 
 
-@pytest.mark.parametrize("fails_with, used", [((), "300n"), (("300n",), "100n"), (("300n", "100n"), "1u")])
+@pytest.mark.parametrize("fails_with, used", [((), "300n"), (("300n",), "1u"), (("300n", "1u"), "100n")])
 def test_simulate_takes_the_first_power_up_step_that_runs(tmp_path, monkeypatch, fails_with, used):
     monkeypatch.setenv("PATH", f"{stub_ngspice(tmp_path, fails_with)}:{os.environ['PATH']}")
     time, vout = records.simulate(tmp_path, "run", make_deck)

@@ -84,7 +84,7 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.95 V, 70 C, resistors and capacitors low).
 The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 48.4 degrees, ff_hot, no load), and its layout fault fails LVS.
-The stretch row on the quiescent current is met at the three corners, with 0.22 uA to spare, and missed at two crossings (20.29 uA at ff_hot_1v5, 21.05 uA at fs); the stretch row on PSRR at 1 MHz is met.
+The stretch row on the quiescent current is met at the three corners, with 0.22 uA to spare, and missed at four crossings (20.19 to 21.05 uA, at ff_hot_rc_high, ss_cold_rc_low, ff_hot_1v5 and fs); the stretch row on PSRR at 1 MHz is met.
 The soft start hands vref_int to the reference 22 to 35 us after the supply starts, so the settling to 1.2 mV takes 1.4 to 1.7 us where it took 4.7 to 6.1 us; the published regulator's 1.6 us is a goal, missed at ss_cold.
 Until the hand-over two more tail floor units speed the start-up, which now settles within 13.3 us.
 The booster adds 8.1 to 21.7 dB of rejection at 1 MHz.
@@ -92,8 +92,8 @@ Its rejection at 10 uA misses the project's 20 dB (12.85 dB at ss_cold): the boo
 The Verilog-A model's undershoot lies within 1.9, 6.7 and 6.2% of the extracted transistors' (tt, ss_cold, ff_hot, CI on this revision).
 The logic's testbench finds no error and its reset test no unknown output, and the logic's OpenROAD flow closes with 45.98 ns of setup slack, 0.139 ns of hold slack and no violation.
 The thinnest margins are the phase margin at ff_hot with no load (3.4 degrees) and at ss_cold and 4 mA (4.1 degrees), PSRR at 1 kHz at ss_cold (1.7 dB) and the highest output under mismatch at ss_cold (6.6 mV).
-The design targets of the plan are missed in places: the phase margin target of 55 degrees, the undershoot target of 100 mV at ff_hot and tt, and the damping of 0.5, which sizing/loop.py puts at 0.45 at ss_cold and 4 mA.
-Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 46.8 degrees and no case is below 45, but in one seed at 10 uA the loop broken at fb starts at -179.5 degrees, where the replica bias loop alone is regenerative; that item stays on the pending list. `make latch` shows that no seed latches through dropout and a fast release.
+The design targets of the plan are missed in places: the phase margin target of 55 degrees, the undershoot target of 100 mV at ff_hot and tt and of 135 mV at the crossings (136.2 mV at ff_hot_1v5), and the damping of 0.5, which sizing/loop.py puts at 0.45 at ss_cold and 4 mA.
+Under mismatch (`make stability-mismatch`, 30 seeds at ff_hot with no load and 10 uA) the phase margin falls to 43.85 degrees, 2 of 120 cases lie below 45 degrees, and in two seeds at 10 uA the loop broken at fb starts at -178 degrees, where the replica bias loop alone is regenerative; that item stays on the pending list. `make latch` shows that no seed latches through dropout and a fast release (30 seeds at each corner, this revision): the quiescent current returns within 0.021% and the output within 4 uV.
 The logic's own testbench and reset test (bench logic) and its OpenROAD flow (bench flow) are part of the sign-off, and signoff/pending lists every open item, with every leaf block but the core not yet drawn.
 The datasheet (doc/datasheet.rst) gives every row at every corner, regulation, noise and the curves, and the tester procedure (doc/tester.rst) gives the production test with its limits.
 The design review table in doc/ gives the runs outside CI with their figures, and the design failures beside it record what failed on the way and why.
