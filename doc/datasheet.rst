@@ -200,16 +200,16 @@ Curves
 
 The loop gain is broken at the pass gate by Tian's method, and the phase margin is the worse of the breaks at the pass gate and at fb.
 The booster's curves are from the psrr bench, which runs the booster on and then off in one deck, the line bench's supply edges and the modes bench's load ramp with boost_off toggled.
-At 4 mA the booster's injection cancels the supply's path to the output near 0.8 MHz, so the rejection at the carrier sits on the flank of that notch and moves with the corner (35.0 dB at ss_cold against 54.8 dB at tt).
+At 4 mA the booster's injection cancels the supply's path to the output near 0.8 MHz, so the rejection at the carrier sits on the flank of that notch and moves with the corner (34.5 dB at ss_cold against 49.2 dB at tt).
 
 Records on the model
 --------------------
 
 The records below are too long for CI and run on the Verilog-A model (model/ldo.va, ``make model-records``), with the parameters that the sign-off's model bench fits at each corner from block simulations of the extracted core and the schematic blocks around it.
 They are model figures.
-The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.70 to 0.81 us against 1.2 to 1.3 us in the model bench on this revision), because it leaves out the coupling of the input pair's gate into vref_int. The model's soft start is the filter alone: it has no hand-over, which moves nothing in its benches, whose reference is steady.
+The model's undershoot is held within 15% of the extracted transistors' at every corner by the sign-off (the row above), while its settling after the step is faster than the transistors' (0.70 to 0.99 us against 1.19 to 1.39 us in the model bench on this revision), because it leaves out the coupling of the input pair's gate into vref_int. The model's soft start is the filter alone: it has no hand-over, which moves nothing in its benches, whose reference is steady.
 Its supply ripple figures carry Cc2's path from the supply and the booster's, with boost_off high and low, but leave out the amplifier's bias paths from the supply.
-At 1 MHz and 1.9 V the model gives 14.5 dB at 10 uA with the booster on and 6.4 dB with it off at tt, against 13.1 and 4.4 dB on the extracted core (psrr bench), and 46.4 and 29.7 dB at 4 mA against 54.8 and 28.2 dB, while at ss_cold and 4 mA it gives 46.0 dB where the transistors give 35.0 dB.
+At 1 MHz and 1.9 V the model gives 13.7 dB at 10 uA with the booster on and 6.3 dB with it off at tt, against 13.5 and 5.0 dB on the extracted core at 1.8 V (psrr bench), and 45.8 and 29.2 dB at 4 mA against 49.2 and 27.5 dB, while at ss_cold, 1.55 V and 4 mA it gives 44.4 dB where the transistors give 34.5 dB at 1.5 V.
 
 .. include:: figures/model.rst
 
@@ -218,7 +218,7 @@ At 1 MHz and 1.9 V the model gives 14.5 dB at 10 uA with the booster on and 6.4 
 Layout
 ------
 
-The core is drawn by layout/ldo_core.py and is 80 um by 118.1 um.
+The core is drawn by layout/ldo_core.py and is 80 um by 119.1 um.
 The pass device runs across the top, with its replica finger in the middle of the array.
 Below it are the PMOS sources, cascodes and tail in one n-well, then the input pair in a well of its own on the tail, with Cc2 on its left and Cc1 on its right, and the NMOS sinks and cascodes at the bottom.
 The pair is a common-centroid array of ten units a side in two rows, the sinks and sources are interdigitated in two rows with end dummies, and the cascodes are paired.
