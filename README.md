@@ -86,7 +86,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacit
 The core's own configuration, `signoff run signoff/ldo_core.toml`, passes DRC (KLayout and Magic), LVS and its locked row, the phase margin at 0, 10 uA and 4 mA with the core extracted (worst 48.4 degrees, ff_hot, no load), and its layout fault fails LVS.
 The stretch row on the quiescent current is met at the three corners, with 0.22 uA to spare, and missed at four crossings (20.19 to 21.05 uA, at ff_hot_rc_high, ss_cold_rc_low, ff_hot_1v5 and fs); the stretch row on PSRR at 1 MHz is met.
 The soft start hands vref_int to the reference 22 to 35 us after the supply starts, so the settling to 1.2 mV takes 1.4 to 1.7 us where it took 4.7 to 6.1 us; the published regulator's 1.6 us is a goal, missed at ss_cold.
-Until the hand-over two more tail floor units speed the start-up, which now settles within 13.3 us.
+Until the hand-over two more tail floor units speed the start-up, which now settles within 13.2 us.
 The booster adds 8.1 to 21.7 dB of rejection at 1 MHz.
 Its rejection at 10 uA misses the project's 20 dB (12.85 dB at ss_cold): the booster's injection node is too slow there for the current that the quiescent budget leaves it, and that row stands on the pending list as out of reach after three attempts, as does the published regulator's 37 dB at 4 mA (a goal, 34.5 dB at ss_cold).
 The Verilog-A model's undershoot lies within 1.9, 6.7 and 6.2% of the extracted transistors' (tt, ss_cold, ff_hot, CI on this revision).
