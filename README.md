@@ -73,7 +73,7 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 | Supply edge 1.5 to 1.95 V and back in 1 us, 0, 10 uA and 4 mA (project row) | <= 50 mV | 34.0 | 37.6 | 31.2 |
 | Load ramp and boost_off toggles, from 1.2 V (project row) | <= 50 mV | 5.2 | 2.3 | 7.4 |
 | Start-up settling to 1%, vin 0 to 1.5, 1.8 and 1.95 V in 10 us | <= 20 us | 11.9 | 13.2 | 11.4 |
-| Start-up peak | <= 1.3 V | 1.212 | 1.210 | 1.219 |
+| Start-up peak | <= 1.3 V | 1.213 | 1.210 | 1.220 |
 | Test sink at its 4 mA setting | 3.2 to 4.8 mA | 4.12 | 3.85 | 4.29 |
 | Test sink edge, 10 to 90% (project row) | 0.6 to 1.0 us | 0.79 | 0.84 | 0.78 |
 | Test sink, enable to 10% of the step (project row) | <= 0.2 us | 0.12 | 0.14 | 0.12 |
