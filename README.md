@@ -52,7 +52,7 @@ Phase margins are the worse of the loop broken at the pass gate and at fb.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.2000 |
+| Output, lowest over 0 to 4 mA and 1.5 to 1.95 V | >= 1.17 V | 1.1993 | 1.1990 | 1.1999 |
 | Output, highest over 0 to 4 mA and 1.5 to 1.95 V | <= 1.23 V | 1.206 | 1.205 | 1.207 |
 | Output under mismatch, lowest, 30 seeds, 1.5 and 1.95 V | >= 1.17 V | 1.187 | 1.186 | 1.190 |
 | Output under mismatch, highest, 30 seeds, 1.5 and 1.95 V | <= 1.23 V | 1.223 | 1.223 | 1.223 |
