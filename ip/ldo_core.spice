@@ -51,9 +51,10 @@ xm5b4 cc2 vbp vin vin sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.
 * Cc1 and Cc2 equal, so the loop zeros stay symmetric as the pass device's gm grows with load.
 * The margins follow Cc1 + Cc2: the fast pair's damping falls as 1 / (Cc1 + Cc2), the no-load
 * outer margin grows with it, and at light load the gate moves by (Cc1 + Cc2) / C_gate for each
-* volt of undershoot. Cps follows Cc2, and at 10 uA the booster lags Cps's current, so each pF on
-* Cc2 costs 1 MHz rejection at light load. 1.0 pF each (22.21 um a side) holds the no-load margin
-* at ff_hot and the 4 mA margin at ss_cold; the extraction adds 40 to 50 fF between the plates.
+* volt of undershoot. Cps follows Cc2, and at 10 uA the booster lags Cps's current, so a larger
+* Cc2 costs 1 MHz rejection at light load (0.3 dB at ss_cold from 1.0 to 1.05 pF each, schematic).
+* 1.0 pF each (22.21 um a side) leaves 48.4 deg at ff_hot with no load and 49.1 deg at ss_cold and
+* 4 mA on the extracted core; the extraction adds 40 to 50 fF between the plates.
 * top plate on the cascode node, so that the met3 plate's own capacitance falls on vout
 xcc1 cc1 vout sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcc2 cc2 vout sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
